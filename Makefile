@@ -1,0 +1,31 @@
+# anthem-reuse LNA
+
+CELLS := lna_input lna_feedback lna_buffer lna_replica lna_ota lna_bias
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/lna.toml
+BENCH ?= sparam
+CORNER ?= tt
+
+.PHONY: netlists test sim signoff clean
+
+netlists: $(CELLS:%=build/%.spice)
+
+# xschem can exit 0 after dropping a symbol it could not find, so the log is checked too
+build/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build -N $*.spice $< > build/$*.xschem.log 2>&1 || { cat build/$*.xschem.log; exit 1; }
+	@if grep -qi 'not found\|error' build/$*.xschem.log; then cat build/$*.xschem.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

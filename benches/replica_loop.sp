@@ -1,0 +1,61 @@
+* anthem-reuse replica-bias loop gain by Tian's method, broken at the OTA output
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/lna_top.sp
+.param vdd=1.8
+.param tian_v=1 tian_i=0
+
+* DC for the loop's operating point, and a real ramp for its power-up transient
+Vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* lna_top written out with the probe between the OTA output and VBP (TRIM at code 4)
+Lg RFIN LG 1.6n
+Rlg LG IN 5.027
+Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD 0 lna_core
+Xota VREP VBP_OTA VTAIL VDD 0 lna_ota
+Vtian VBP_OTA VBP dc 0 ac {tian_v}
+Itian 0 VBP dc 0 ac {tian_i}
+Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
+Cwire_in IN 0 15f
+Cwire_vrep VREP 0 10f
+Cwire_ibn IBN 0 20f
+Cwire_vbsf VBSF 0 20f
+Cwire_vbbuf VBBUF 0 20f
+Cwire_vnsink VNSINK 0 30f
+Cwire_vtail VTAIL 0 10f
+
+R1 p1 0 50
+Cac1 p1 RFIN 100p
+Cpad1 RFIN 0 100f
+R2 p2 0 50
+Cac2 p2 RFOUT 100p
+Cpad2 RFOUT 0 100f
+
+.control
+save v(xcore.out1) @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] v(vbp) i(vtian)
+
+* the settled power-up state, which the AC's operating point must reproduce
+tran 20n 10u
+meas tran settled_bias avg @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran settled_out1 avg v(xcore.out1) from=9u to=10u
+set bias_settled = "$&settled_bias"
+set out1_settled = "$&settled_out1"
+op
+let bias_error = abs(@m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]/$bias_settled - 1)*100
+let out1_error = abs(v(xcore.out1)/$out1_settled - 1)*100
+let state_error = bias_error
+if out1_error > bias_error
+  let state_error = out1_error
+end
+let bias_ua = @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "ibias_ua = $&bias_ua"
+echo "state_error_pct = $&state_error"
+
+ac dec 50 10k 20G
+write tian_v.raw v(vbp) i(vtian)
+alterparam tian_v=0
+alterparam tian_i=1
+reset
+ac dec 50 10k 20G
+write tian_i.raw v(vbp) i(vtian)
+.endc
+.end

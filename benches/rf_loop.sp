@@ -1,0 +1,71 @@
+* anthem-reuse source-follower feedback loop gain by Tian's method, broken at GN
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/lna_top.sp
+.param vdd=1.8
+.param tian_v=1 tian_i=0
+
+* DC for the loop's operating point, and a real ramp for its power-up transient
+Vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* lna_top and lna_core written out, with the probe between Cfb's plate and M1's gate (TRIM at code 4)
+Lg RFIN LG 1.6n
+Rlg LG IN 5.027
+Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDD 0 lna_input
+Xfeedback OUT1 GN_FEEDBACK VBSF VNSINK VDD 0 lna_feedback
+Vtian GN_FEEDBACK GN dc 0 ac {tian_v}
+Itian 0 GN dc 0 ac {tian_i}
+Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 lna_buffer
+Xreplica VREP VBN VCAS VBP VDD 0 lna_replica
+Cwire_gn GN 0 10f
+Cwire_out1 OUT1 0 20f
+Cwire_rfout RFOUT 0 15f
+Cwire_vbn VBN 0 10f
+Cwire_vcas VCAS 0 10f
+Cwire_vbp VBP 0 10f
+Xota VREP VBP VTAIL VDD 0 lna_ota
+Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
+Cwire_in IN 0 15f
+Cwire_vrep VREP 0 10f
+Cwire_ibn IBN 0 20f
+Cwire_vbsf VBSF 0 20f
+Cwire_vbbuf VBBUF 0 20f
+Cwire_vnsink VNSINK 0 30f
+Cwire_vtail VTAIL 0 10f
+
+* the loop is judged with the ports terminated as in use
+R1 p1 0 50
+Cac1 p1 RFIN 100p
+Cpad1 RFIN 0 100f
+R2 p2 0 50
+Cac2 p2 RFOUT 100p
+Cpad2 RFOUT 0 100f
+
+.control
+save v(out1) @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] v(gn) i(vtian)
+
+* the settled power-up state, which the AC's operating point must reproduce
+tran 20n 10u
+meas tran settled_bias avg @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran settled_out1 avg v(out1) from=9u to=10u
+set bias_settled = "$&settled_bias"
+set out1_settled = "$&settled_out1"
+op
+let bias_error = abs(@m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]/$bias_settled - 1)*100
+let out1_error = abs(v(out1)/$out1_settled - 1)*100
+let state_error = bias_error
+if out1_error > bias_error
+  let state_error = out1_error
+end
+let bias_ua = @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "ibias_ua = $&bias_ua"
+echo "state_error_pct = $&state_error"
+
+ac dec 50 10k 20G
+write tian_v.raw v(gn) i(vtian)
+alterparam tian_v=0
+alterparam tian_i=1
+reset
+ac dec 50 10k 20G
+write tian_i.raw v(gn) i(vtian)
+.endc
+.end

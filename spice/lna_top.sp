@@ -1,0 +1,23 @@
+* lna_top: anthem-reuse LNA with its bias, replica OTA and gate inductor
+.include lna_core.sp
+.include ../build/lna_ota.spice
+.include ../build/lna_bias.spice
+
+.subckt lna_top RFIN RFOUT VDD VSS TRIM2 TRIM1 TRIM0
+* Lg sits outside the drawn core and stays a model: 1.6 nH with its loss for Q 8 at 4 GHz
+Lg RFIN LG 1.6n
+Rlg LG IN 5.027
+
+Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS lna_core
+Xota VREP VBP VTAIL VDD VSS lna_ota
+Xbias TRIM2 TRIM1 TRIM0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD VSS lna_bias
+
+* bias and loop routes, estimated
+Cwire_in IN VSS 15f
+Cwire_vrep VREP VSS 10f
+Cwire_ibn IBN VSS 20f
+Cwire_vbsf VBSF VSS 20f
+Cwire_vbbuf VBBUF VSS 20f
+Cwire_vnsink VNSINK VSS 30f
+Cwire_vtail VTAIL VSS 10f
+.ends lna_top
