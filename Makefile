@@ -6,7 +6,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists test sim signoff clean
+.PHONY: netlists test sim signoff check clean
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -26,6 +26,14 @@ sim: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# the whole check that CI runs: tests, every configuration, then what is still open
+check: netlists
+	python3 -m pytest -q tests
+	signoff lock
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"; cat signoff/pending
 
 clean:
 	rm -rf build

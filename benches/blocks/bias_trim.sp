@@ -1,5 +1,7 @@
 lna_bias IBN current at each trim code, tt
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* bin multi-finger devices by their finger width, as signoff's runs do
+.option wnflag=1
 .include ../../build/lna_bias.spice
 .param vdd=1.8 slot=5u
 .temp 27

@@ -1,5 +1,7 @@
 lna_ota replica offset under mismatch, tt, seeded samples
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+* bin multi-finger devices by their finger width, as signoff's runs do
+.option wnflag=1
 .include ../../build/lna_bias.spice
 .include ../../build/lna_ota.spice
 .param vdd=1.8
