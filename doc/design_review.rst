@@ -22,7 +22,7 @@ schematic leaves with estimated wire loads.
      - critical
      - SF2 runs at 5 mA with its body on its source in an isolated p-well, and Cb is 17 times
        its gate capacitance. It loses 5.4 dB at tt and 6.1 dB at slow and cold in its block
-       testbench. S21 is at least 9.4 dB at every corner.
+       testbench. S21 is at least 9.3 dB at every corner.
      - Row s21 at every corner. Buffer block testbench ``benches/blocks/buffer_tt.sp``.
    * - 2
      - Every current comes from the beta multiplier, which falls to about half at ss_cold, so
@@ -44,7 +44,7 @@ schematic leaves with estimated wire loads.
        room for the swing at -22 dBm, so the stack set compression.
      - major
      - VCAS is set by a copy of M2 over a resistor whose drop tracks Vdsat, which puts M1's
-       drain at 0.19 V at tt. The stack offset is 89 mV over 3 sigma at tt.
+       drain at 0.21 V at tt, 66 mV above its Vdsat. The stack offset is 89 mV over 3 sigma at tt.
      - Rows stack_offset and ip1db (pending). The crossing runs (pending).
    * - 5
      - 82 runs of about a minute each would take 82 minutes on two cores, and a tone from
@@ -57,7 +57,7 @@ schematic leaves with estimated wire loads.
      - The noise of RF was budgeted at 0.4 dB, but at match it adds about 0.19 to the noise
        factor, and SF1 adds about 0.1 more through RF.
      - minor
-     - Budget kept as noise-factor contributions. NF is 4.40 dB at tt and 5.30 dB at ss_hot at
+     - Budget kept as noise-factor contributions. NF is 4.43 dB at tt and 5.33 dB at ss_hot at
        the top of the band, so the row is still open, with SF1's current as the first lever.
      - Rows nf (pending at ss_hot) and nf_stretch.
    * - 7

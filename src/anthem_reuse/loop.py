@@ -27,6 +27,10 @@ admittances y11, y12, y21, y22 (currents into the circuit). The two runs give
 four measurements, from which we solve T = (y12 + y21) / (y11 + y22), so that
 the closed loop's determinant is (y11 + y22)(1 + T). A negative-feedback loop
 then reads T = A0 > 0 at low frequency, and the margin is taken from T = -1.
+
+The margin at each crossing comes from the phase wrapped to (-180, 180], so a
+loop whose phase has run past -180 degrees at a crossing would read as a
+positive margin. Nothing here checks encirclements of -1.
 """
 
 import argparse

@@ -17,8 +17,9 @@ class Sheet:
         self.ports = []
 
     def slot(self):
-        x = (self.n % self.cols) * self.dx
-        y = (self.n // self.cols) * self.dy
+        """The next free place on the grid, where a device's origin goes."""
+        x = (self.n % self.cols) * self.dx + 60
+        y = (self.n // self.cols) * self.dy + 60
         self.n += 1
         return x, y
 
@@ -32,8 +33,6 @@ class Sheet:
 
     def mos(self, kind, name, W, L, nf, d, g, s, b, note):
         x, y = self.slot()
-        x += 60
-        y += 60
         model = "nfet_01v8" if kind == "n" else "pfet_01v8"
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={L} W={W} nf={nf} mult=1 "
                           f"{MOSATTR} model={model} spiceprefix=X}}")
@@ -46,8 +45,6 @@ class Sheet:
 
     def res(self, name, W, L, p, m, b, note):
         x, y = self.slot()
-        x += 60
-        y += 60
         self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} "
                           f"model=res_high_po spiceprefix=X mult=1}}")
         self.lab(x, y - 30, p)
@@ -57,8 +54,6 @@ class Sheet:
 
     def cap(self, name, W, L, c0, c1, note):
         x, y = self.slot()
-        x += 60
-        y += 60
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
                           f"W={W} L={L} MF=1 spiceprefix=X}}")
         self.lab(x, y - 30, c0)

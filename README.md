@@ -16,24 +16,24 @@ Every figure below comes from the schematic leaves, simulated with junction area
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 9.44 dB | ss_cold | sparam | met |
-| S11, greatest over the band | at most -6 dB | -10.76 dB | ff_cold | sparam | met |
-| Noise figure, greatest over the band | at most 5 dB | 5.30 dB | ss_hot | sparam | open |
-| Rollett K, 0.1 to 10 GHz | above 1 | 11.2 | ss_cold | sparam | met |
-| mu, 0.1 to 10 GHz | above 1 | 1.96 | ss_hot | sparam | met |
-| Group-delay variation | within 50 ps | 4.05 ps | ss_hot | sparam | met |
+| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 9.35 dB | ss_cold | sparam | met |
+| S11, greatest over the band | at most -6 dB | -10.83 dB | ff_cold | sparam | met |
+| Noise figure, greatest over the band | at most 5 dB | 5.33 dB (4.43 at tt) | ss_hot | sparam | open |
+| Rollett K, 0.1 to 10 GHz | above 1 | 11.4 | ss_cold | sparam | met |
+| mu, 0.1 to 10 GHz | above 1 | 1.93 | ss_hot | sparam | met |
+| Group-delay variation | within 50 ps | 3.99 ps | ss_hot | sparam | met |
 | Supply power at tt | at most 30 mW | 26.35 mW | tt | startup | met |
 | Input P1dB at 4 GHz | at least -22 dBm | not built | | model | open |
 | Model S21 against the transistors | within 1 dB | not built | | model | open |
-| Gain of a -30 dBm tone after power-up | at least 8 dB | 11.44 dB (12.37 at tt) | ss_cold | function | met |
+| Gain of a -30 dBm tone after power-up | at least 8 dB | 11.39 dB (12.36 at tt) | ss_cold | function | met |
 | Start-up after the supply ramp | within 10 us | 3.75 us | ss_hot | startup | met |
 | Replica loop phase margin | at least 45 deg | 63.4 deg | ss_hot | replica_loop | met |
-| RF loop phase margin, both crossings | at least 45 deg | 85.5 deg | ss_hot | rf_loop | met |
+| RF loop phase margin, both crossings | at least 45 deg | 85.6 deg | ss_hot | rf_loop | met |
 | Bias current, sigma over mean, 30 samples | at most 5 % | 3.9 % | tt | mismatch | met |
 | Replica output less VDD/2, 3 sigma | within 50 mV | 14.2 mV | tt | mismatch | met |
 | OUT1 less VDD/2, 3 sigma | within 150 mV | 89.4 mV (120 mV at ss_cold) | tt | mismatch | met |
-| Noise figure, stretch | at most 4 dB at tt | 4.40 dB | tt | sparam | not met, gates nothing |
-| S11, stretch | at most -10 dB at tt | -11.64 dB | tt | sparam | met |
+| Noise figure, stretch | at most 4 dB at tt | 4.43 dB | tt | sparam | not met, gates nothing |
+| S11, stretch | at most -10 dB at tt | -11.54 dB | tt | sparam | met |
 | Least trim step (the project's own row) | at least 2 % | 6.22 % | tt | trim | met |
 
 Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
@@ -79,4 +79,4 @@ make check
 
 ## CI time
 
-The whole of `.ci/run` took NOT_YET_RUN on NOT_YET_RUN cores.
+The whole of `.ci/run` took 44 s on 8 cores (2 min 15 s of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about four times as long.
