@@ -199,13 +199,13 @@ C {lab_pin.sym} 80 1690 0 1 {name=l118 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 40 1660 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 1660 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {copy of the trim switch drop} 10 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1660 0 0 {name=MK1 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1660 0 0 {name=MK1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1630 0 1 {name=l121 sig_type=std_logic lab=VNSINK}
 C {lab_pin.sym} 520 1690 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1660 0 0 {name=l123 sig_type=std_logic lab=VNSINK}
 C {lab_pin.sym} 520 1660 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {sink unit, 25 uA} 450 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1660 0 0 {name=MK2 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1660 0 0 {name=MK2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 1630 0 1 {name=l125 sig_type=std_logic lab=VNSINK}
 C {lab_pin.sym} 960 1690 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1660 0 0 {name=l127 sig_type=std_logic lab=VNSINK}

@@ -6,11 +6,12 @@ S {}
 E {}
 T {current-reuse input stack} -300 -420 0 0 0.5 0.5 {}
 T {the stack feeds no load resistor: OUT1 sits at VDD/2 because M1, M2, M3 copy the replica} -300 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=400 nf=80 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=256 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {80 x 5 um: about 40 mS at 7 mA, Vsg near 1 V} 60 -250 0 0 0.2 0.2 {}
+T {64 x 4 um, M1's fingers: less gate and drain
+capacitance for the band top, at a higher Vsg} 60 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=p1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=p2 lab=VDD}
 C {lab_pin.sym} 20 -170 0 1 {name=p3 lab=OUT1}
@@ -51,14 +52,6 @@ C {lab_pin.sym} 380 0 0 0 {name=p63 lab=VCAS}
 C {lab_pin.sym} 420 200 0 1 {name=p14 lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=p15 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=p16 lab=IBN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Cn model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF: 10x M1's gate} 720 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -230 0 1 {name=p17 lab=IN}
-C {lab_pin.sym} 700 -170 0 1 {name=p18 lab=GN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=Cp model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF: 10x M3's gate} 920 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -230 0 1 {name=p19 lab=IN}
-C {lab_pin.sym} 900 -170 0 1 {name=p20 lab=GP}
 C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rbn W=0.35 L=18.4 model=res_high_po spiceprefix=X mult=1}
 T {20 k: noise current small at GN, 4 MHz with Cfb} 720 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 1 {name=p21 lab=VBN}
@@ -70,23 +63,67 @@ C {lab_pin.sym} 900 -30 0 1 {name=p24 lab=VBP}
 C {lab_pin.sym} 900 30 0 1 {name=p25 lab=GP}
 C {lab_pin.sym} 880 0 0 0 {name=p26 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=Rfn W=0.35 L=18.4 model=res_high_po spiceprefix=X mult=1}
-T {20 k with 4 pF: 2 MHz filter on the diode's noise} 720 150 0 0 0.2 0.2 {}
+T {20 k with Cbn: 2 MHz filter on the diode's noise} 720 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 1 {name=p27 lab=IBN}
 C {lab_pin.sym} 700 230 0 1 {name=p28 lab=VBN}
 C {lab_pin.sym} 680 200 0 0 {name=p29 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=Cbn model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF} 920 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 170 0 1 {name=p30 lab=VBN}
-C {lab_pin.sym} 900 230 0 1 {name=p31 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=Ccas model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF: M2's gate at RF ground} 1120 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 170 0 1 {name=p32 lab=VCAS}
-C {lab_pin.sym} 1100 230 0 1 {name=p33 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=Rret W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
 T {50 k: DC return of IN, 0.1 % of 50 ohm} 1120 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -30 0 1 {name=p34 lab=IN}
 C {lab_pin.sym} 1100 30 0 1 {name=p35 lab=VSS}
 C {lab_pin.sym} 1080 0 0 0 {name=p36 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cn1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 1 {name=pcn0a lab=GN}
+C {lab_pin.sym} 1500 -170 0 1 {name=pcn0b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -200 0 0 {name=Cn2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=pcn1a lab=GN}
+C {lab_pin.sym} 1620 -170 0 1 {name=pcn1b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -200 0 0 {name=Cn3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 -230 0 1 {name=pcn2a lab=GN}
+C {lab_pin.sym} 1740 -170 0 1 {name=pcn2b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -200 0 0 {name=Cn4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1860 -230 0 1 {name=pcn3a lab=GN}
+C {lab_pin.sym} 1860 -170 0 1 {name=pcn3b lab=IN}
+T {Cn, 4 x 1 pF units: 20x M1's gate, bottom plates on IN} 1520 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cp1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 1 {name=pcp0a lab=GP}
+C {lab_pin.sym} 1500 30 0 1 {name=pcp0b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 0 0 {name=Cp2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=pcp1a lab=GP}
+C {lab_pin.sym} 1620 30 0 1 {name=pcp1b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=Cp3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 -30 0 1 {name=pcp2a lab=GP}
+C {lab_pin.sym} 1740 30 0 1 {name=pcp2b lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 0 0 0 {name=Cp4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1860 -30 0 1 {name=pcp3a lab=GP}
+C {lab_pin.sym} 1860 30 0 1 {name=pcp3b lab=IN}
+T {Cp, 4 x 1 pF units: 20x M3's gate, bottom plates on IN} 1520 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=Cbn1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 1 {name=pcbn0a lab=VBN}
+C {lab_pin.sym} 1500 230 0 1 {name=pcbn0b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 200 0 0 {name=Cbn2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=pcbn1a lab=VBN}
+C {lab_pin.sym} 1620 230 0 1 {name=pcbn1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 200 0 0 {name=Cbn3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 170 0 1 {name=pcbn2a lab=VBN}
+C {lab_pin.sym} 1740 230 0 1 {name=pcbn2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 200 0 0 {name=Cbn4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1860 170 0 1 {name=pcbn3a lab=VBN}
+C {lab_pin.sym} 1860 230 0 1 {name=pcbn3b lab=VSS}
+T {Cbn, 4 x 1 pF units: 2 MHz filter on the diode's noise} 1520 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=Ccas1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 1 {name=pccas0a lab=VCAS}
+C {lab_pin.sym} 1500 430 0 1 {name=pccas0b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 400 0 0 {name=Ccas2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=pccas1a lab=VCAS}
+C {lab_pin.sym} 1620 430 0 1 {name=pccas1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 400 0 0 {name=Ccas3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 370 0 1 {name=pccas2a lab=VCAS}
+C {lab_pin.sym} 1740 430 0 1 {name=pccas2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 400 0 0 {name=Ccas4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1860 370 0 1 {name=pccas3a lab=VCAS}
+C {lab_pin.sym} 1860 430 0 1 {name=pccas3b lab=VSS}
+T {Ccas, 4 x 1 pF units: M2's gate at RF ground} 1520 320 0 0 0.2 0.2 {}
 T {estimated wire loads, removed once the cell is drawn} 700 330 0 0 0.25 0.25 {}
 C {capa.sym} 700 420 0 0 {name=Cwin m=1 value=20f}
 C {lab_pin.sym} 700 390 0 1 {name=p37 lab=IN}

@@ -6,11 +6,11 @@ S {}
 E {}
 T {one-eighth replica of the input stack} -300 -420 0 0 0.5 0.5 {}
 T {same unit fingers as M1, M2, M3, so the ratio is a count of units} -300 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3R L=0.15 W=50 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3R L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10 of M3's 80 fingers} 60 -250 0 0 0.2 0.2 {}
+T {8 of M3's 64 fingers} 60 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=p1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=p2 lab=VDD}
 C {lab_pin.sym} 20 -170 0 1 {name=p3 lab=VREP}

@@ -56,8 +56,8 @@ s.cap("CCAS", 40, 40, "VCAS", "VSS", "3 pF decoupling")
 # sink reference
 s.mos("p", "MPN", 58, pl, 8, "VNSINK", "VPG", "SNS", "VDD", "50 uA, 3.64 units")
 s.mos("p", "MWNS", 29, 0.15, 8, "SNS", "VSS", "VDD", "VDD", "copy of the trim switch drop")
-s.mos("n", "MK1", 2, 0.3, 1, "VNSINK", "VNSINK", "VSS", "VSS", "sink unit, 25 uA")
-s.mos("n", "MK2", 2, 0.3, 1, "VNSINK", "VNSINK", "VSS", "VSS", "sink unit, 25 uA")
+s.mos("n", "MK1", 2, 1, 1, "VNSINK", "VNSINK", "VSS", "VSS", "sink unit, 25 uA")
+s.mos("n", "MK2", 2, 1, 1, "VNSINK", "VNSINK", "VSS", "VSS", "sink unit, 25 uA")
 s.cap("CNS", 40, 40, "VNSINK", "VSS", "3 pF decoupling")
 
 # follower gate levels, VGS multiplier
