@@ -1,12 +1,14 @@
 # anthem-reuse LNA
 
 CELLS := lna_input lna_feedback lna_buffer lna_replica lna_ota lna_bias
+DRAWN := lna_input lna_feedback lna_buffer lna_replica
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists test sim signoff check clean
+.PHONY: netlists layout test sim signoff check clean
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -17,6 +19,15 @@ build/%.spice: xschem/%.sch xschem/%.sym
 		-o build -N $*.spice $< > build/$*.xschem.log 2>&1 || { cat build/$*.xschem.log; exit 1; }
 	@if grep -qi 'not found\|error' build/$*.xschem.log; then cat build/$*.xschem.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# each drawn leaf from its Magic script; the log must hold the script's last line, so that a
+# Tcl error, which Magic reports and exits 0 on, fails the target
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f $*.gds $*.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@grep -q '^$*: 0 Magic DRC errors' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 
 test: netlists
 	python3 -m pytest -q tests

@@ -33,10 +33,6 @@ C {lab_pin.sym} 20 170 0 1 {name=p9 lab=NXR}
 C {lab_pin.sym} 20 200 0 1 {name=p10 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=p11 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=p12 lab=VBN}
-T {estimated wire load} 300 130 0 0 0.25 0.25 {}
-C {capa.sym} 300 200 0 0 {name=Cwrep m=1 value=5f}
-C {lab_pin.sym} 300 170 0 1 {name=p13 lab=VREP}
-C {lab_pin.sym} 300 230 0 1 {name=p14 lab=VSS}
 C {iopin.sym} -300 -300 0 1 {name=p50 lab=VREP}
 C {iopin.sym} -300 -270 0 1 {name=p51 lab=VBN}
 C {iopin.sym} -300 -240 0 1 {name=p52 lab=VCAS}

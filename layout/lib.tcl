@@ -1,0 +1,172 @@
+# Drawing helpers shared by the leaf scripts: devices from the kit's generators,
+# rectangles, via stacks and ports. Coordinates are in microns.
+
+# The kit's generators draw at the origin, and a new device is moved into place by selecting
+# everything around the origin. The scripts' coordinates are therefore drawn 1 mm away, and
+# finish moves the cell back.
+set ::off 1000
+
+proc rect {layer x1 y1 x2 y2} {
+    set o $::off
+    box [expr {$x1 + $o}]um [expr {$y1 + $o}]um [expr {$x2 + $o}]um [expr {$y2 + $o}]um
+    paint $layer
+}
+
+# a contact of the given size centred on (x, y)
+proc cut {layer x y {w 0.32} {h {}}} {
+    if {$h eq {}} {set h $w}
+    set hw [expr {$w / 2.0}]
+    set hh [expr {$h / 2.0}]
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# vias from metal1 up to metal N at (x, y), each on metal pads that enclose it on every side
+array set viaName {2 via1 3 via2 4 via3 5 via4}
+array set viaSize {2 {0.26 0.26} 3 {0.32 0.32} 4 {0.40 0.40} 5 {1.30 1.30}}
+proc stack {x y top} {
+    global viaName viaSize
+    for {set m 2} {$m <= $top} {incr m} {
+        lassign $viaSize($m) w h
+        # metal1 stays 0.32 high, so that a via fits on a gate bar
+        set ph [expr {$m == 2 ? 0.32 : $h + 0.2}]
+        cut metal[expr {$m - 1}] $x $y [expr {$w + 0.2}] $ph
+        cut metal$m $x $y [expr {$w + 0.2}] $ph
+        cut $viaName($m) $x $y $w $h
+    }
+}
+
+# a via1 on a source or drain column, with a metal1 pad wider than the column under it
+proc colvia {x y} {
+    cut metal1 $x $y 0.30 0.60
+    cut via1 $x $y 0.26 0.44
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# A MOSFET from the kit's generator, centred on (x, y), with its gate heads at both ends merged
+# into bars on poly, li and metal1. The generator contacts a short gate at one end only, so the
+# bars halve the gate resistance and take a contact at each end of every finger.
+# Returns a dict: cols (x of the source/drain columns, drain first), ytop and ybot (gate bar
+# centres), pitch.
+proc mos {type x y w l nf {guard 1}} {
+    box 0 0 0 0
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard $guard
+    # metal1 along both sides of the guard ring, to tie it there
+    foreach side {viagl viagr} {dict set p $side 80}
+    dict set p min_allc 0
+    sky130::sky130_fd_pr__${type}_01v8_draw $p
+
+    # column pitch as the generator spaces fingers (a short gate is stretched to 0.19 um)
+    set he [expr {$nf > 1 && $l < 0.185 ? 0.095 : $l / 2.0}]
+    set pitch [expr {2 * ($he + 0.145)}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend cols [expr {($i - $nf / 2.0) * $pitch}]
+    }
+
+    # gate bars, still at the origin
+    set s [cif scale out]
+    set half [expr {$w / 2.0}]
+    set xl [expr {[lindex $cols 0] + $pitch / 2.0 - 0.3}]
+    set xr [expr {[lindex $cols end] - $pitch / 2.0 + 0.3}]
+    set bars {}
+    foreach side {1 -1} {
+        foreach layer {poly locali metal1} {
+            box ${xl}um [expr {$side * ($half + 0.1)}]um ${xr}um [expr {$side * ($half + 0.6)}]um
+            select clear
+            select area $layer
+            set b [select bbox]
+            select clear
+            box values {*}$b
+            paint $layer
+        }
+        # metal1 widened outward so that a via1 fits on the bar
+        set lo [expr {[lindex $b 1] * $s}]
+        set hi [expr {[lindex $b 3] * $s}]
+        if {$side > 0} {set hi [expr {$hi + 0.07}]} else {set lo [expr {$lo - 0.07}]}
+        box [expr {[lindex $b 0] * $s}]um ${lo}um [expr {[lindex $b 2] * $s}]um ${hi}um
+        paint metal1
+        lappend bars [expr {($lo + $hi) / 2.0}]
+    }
+
+    # into place
+    set rx [expr {$nf * $pitch / 2.0 + 3}]
+    set ry [expr {$w / 2.0 + 3}]
+    box -${rx}um -${ry}um ${rx}um ${ry}um
+    select clear
+    select area
+    move e [expr {$x + $::off}]um
+    move n [expr {$y + $::off}]um
+    select clear
+    # the generator marks the cell's bounding box with the device at the origin
+    property FIXED_BBOX {}
+    set moved {}
+    foreach c $cols {lappend moved [expr {$c + $x}]}
+    return [dict create cols $moved ytop [expr {[lindex $bars 0] + $y}] \
+                ybot [expr {[lindex $bars 1] + $y}] pitch $pitch]
+}
+
+# drain and source straps on metal2 across a device, vias on alternate columns
+proc straps {d ydrain ysource x1 x2} {
+    set cols [dict get $d cols]
+    foreach {yy parity} [list $ydrain 0 $ysource 1] {
+        rect metal2 $x1 [expr {$yy - 0.25}] $x2 [expr {$yy + 0.25}]
+        for {set i $parity} {$i < [llength $cols]} {incr i 2} {
+            colvia [lindex $cols $i] $yy
+        }
+    }
+}
+
+# both gate bars up to metal3 at xg, joined on metal3
+proc gate {d xg} {
+    foreach yy [list [dict get $d ytop] [dict get $d ybot]] {
+        stack $xg $yy 3
+    }
+    rect metal3 [expr {$xg - 0.2}] [dict get $d ybot] [expr {$xg + 0.2}] [dict get $d ytop]
+}
+
+# Magic's own DRC count in the log, then the cell as GDS beside it
+proc finish {cell} {
+    set r [expr {2 * $::off}]
+    box -${r}um -${r}um ${r}um ${r}um
+    select clear
+    select area
+    move w $::off\um
+    move s $::off\um
+    select clear
+    select top cell
+    drc check
+    drc catchup
+    puts "$cell: [drc listall count total] Magic DRC errors"
+    save $cell
+    gds write $cell.gds
+    quit -noprompt
+}
+
+# Any other device from the kit's generators (MIM caps, poly resistors), drawn at the origin
+# and moved to (x, y). Returns the device's bounding box after the move, in microns.
+proc place {device x y args} {
+    box 0 0 0 0
+    set p [dict merge [sky130::${device}_defaults] $args]
+    sky130::${device}_draw $p
+    property FIXED_BBOX {}
+    set r 500
+    box -${r}um -${r}um ${r}um ${r}um
+    select clear
+    select area
+    set s [cif scale out]
+    set b [select bbox]
+    move e [expr {$x + $::off}]um
+    move n [expr {$y + $::off}]um
+    select clear
+    return [list [expr {[lindex $b 0] * $s + $x}] [expr {[lindex $b 1] * $s + $y}] \
+                 [expr {[lindex $b 2] * $s + $x}] [expr {[lindex $b 3] * $s + $y}]]
+}
