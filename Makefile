@@ -8,7 +8,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists layout test sim signoff check clean
+.PHONY: netlists layout test sim signoff check crossings clean
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -45,6 +45,10 @@ check: netlists
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; cat signoff/pending
+
+# once, outside CI: the benches at the crossings of the ranges, into doc/crossings.md
+crossings: netlists layout
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build
