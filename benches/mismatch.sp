@@ -16,10 +16,12 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-save v(xdut.xcore.out1) v(xdut.vrep) @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xcore.out1) v(xdut.vrep) @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 tran 20n 10u
+* the bias current is the sum of lna_bias's output legs, since the drawn M1D has no name
+let ibias = @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 
-meas tran bias avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran bias avg ibias from=9u to=10u
 meas tran vrep avg v(xdut.vrep) from=9u to=10u
 meas tran out1 avg v(xdut.xcore.out1) from=9u to=10u
 let bias_ua = bias*1e6

@@ -31,22 +31,25 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-save v(xcore.out1) @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] v(vbp) i(vtian)
+save v(xcore.out1) @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id] v(vbp) i(vtian)
 
 * the settled power-up state, which the AC's operating point must reproduce
 tran 20n 10u
-meas tran settled_bias avg @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+* the bias current is the sum of lna_bias's output legs, since the drawn M1D has no name
+let ibias = @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
+meas tran settled_bias avg ibias from=9u to=10u
 meas tran settled_out1 avg v(xcore.out1) from=9u to=10u
 set bias_settled = "$&settled_bias"
 set out1_settled = "$&settled_out1"
 op
-let bias_error = abs(@m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]/$bias_settled - 1)*100
+let ibias = @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
+let bias_error = abs(ibias/$bias_settled - 1)*100
 let out1_error = abs(v(xcore.out1)/$out1_settled - 1)*100
 let state_error = bias_error
 if out1_error > bias_error
   let state_error = out1_error
 end
-let bias_ua = @m.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]*1e6
+let bias_ua = ibias*1e6
 echo "ibias_ua = $&bias_ua"
 echo "state_error_pct = $&state_error"
 

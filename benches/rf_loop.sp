@@ -10,12 +10,17 @@ Vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 * lna_top and lna_core written out, with the probe between Cfb's plate and M1's gate (TRIM at code 4)
 Lg RFIN LG 1.6n
 Rlg LG IN 5.027
-Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDD 0 lna_input
+Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
 Xfeedback OUT1 GN_FEEDBACK VBSF VNSINK VDD 0 lna_feedback
 Vtian GN_FEEDBACK GN dc 0 ac {tian_v}
 Itian 0 GN dc 0 ac {tian_i}
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 lna_buffer
-Xreplica VREP VBN VCAS VBP VDD 0 lna_replica
+Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
+Rstack_vdd VDD VDDS 0.45
+Rstack_vss VSSS 0 0.43
+Rreplica_vdd VDDS VDDR 2.2
+Rreplica_vss VSSR VSSS 2.2
+Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 Cwire_gn GN 0 10f
 Cwire_out1 OUT1 0 20f
 Cwire_rfout RFOUT 0 15f
@@ -41,22 +46,25 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-save v(out1) @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] v(gn) i(vtian)
+save v(out1) @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id] v(gn) i(vtian)
 
 * the settled power-up state, which the AC's operating point must reproduce
 tran 20n 10u
-meas tran settled_bias avg @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+* the bias current is the sum of lna_bias's output legs, since the drawn M1D has no name
+let ibias = @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
+meas tran settled_bias avg ibias from=9u to=10u
 meas tran settled_out1 avg v(out1) from=9u to=10u
 set bias_settled = "$&settled_bias"
 set out1_settled = "$&settled_out1"
 op
-let bias_error = abs(@m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]/$bias_settled - 1)*100
+let ibias = @m.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
+let bias_error = abs(ibias/$bias_settled - 1)*100
 let out1_error = abs(v(out1)/$out1_settled - 1)*100
 let state_error = bias_error
 if out1_error > bias_error
   let state_error = out1_error
 end
-let bias_ua = @m.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]*1e6
+let bias_ua = ibias*1e6
 echo "ibias_ua = $&bias_ua"
 echo "state_error_pct = $&state_error"
 

@@ -16,8 +16,10 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-save v(xdut.xcore.out1) i(vdd) @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xcore.out1) i(vdd) @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 tran 10n 20u
+* the bias current is the sum of lna_bias's output legs, since the drawn M1D has no name
+let ibias = @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 
 meas tran out1_final avg v(xdut.xcore.out1) from=19u to=20u
 let deviation = abs(v(xdut.xcore.out1) - out1_final)
@@ -29,7 +31,7 @@ meas tran supply avg i(vdd) from=15u to=20u
 let power = -supply*vdd*1e3
 echo "power_mw = $&power"
 
-meas tran bias avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
+meas tran bias avg ibias from=15u to=20u
 let bias_ua = bias*1e6
 echo "ibias_ua = $&bias_ua"
 .endc

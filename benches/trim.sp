@@ -19,18 +19,20 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-save @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 tran 20n 27u
+* the bias current is the sum of lna_bias's output legs, since the drawn M1D has no name
+let ibias = @m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmpt0.msky130_fd_pr__pfet_01v8[id]
 
 * each code's last 0.5 us
-meas tran code0 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=5.5u to=6u
-meas tran code1 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=8.5u to=9u
-meas tran code2 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=11.5u to=12u
-meas tran code3 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u
-meas tran code4 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=17.5u to=18u
-meas tran code5 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=20.5u to=21u
-meas tran code6 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=23.5u to=24u
-meas tran code7 avg @m.xdut.xcore.xinput.xm1d.msky130_fd_pr__nfet_01v8[id] from=26.5u to=27u
+meas tran code0 avg ibias from=5.5u to=6u
+meas tran code1 avg ibias from=8.5u to=9u
+meas tran code2 avg ibias from=11.5u to=12u
+meas tran code3 avg ibias from=14.5u to=15u
+meas tran code4 avg ibias from=17.5u to=18u
+meas tran code5 avg ibias from=20.5u to=21u
+meas tran code6 avg ibias from=23.5u to=24u
+meas tran code7 avg ibias from=26.5u to=27u
 
 let codes = vector(8)
 let codes[0] = code0

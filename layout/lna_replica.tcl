@@ -28,10 +28,12 @@ stack 23.6 20.9 3
 stack 23.6 25.5 3
 rect metal3 23.4 20.9 23.8 25.5
 
-# rails: sources onto the guard rings, and the two p-tap rings joined
+# rails: sources onto the guard rings, and M2R's p-tap ring to M1R's on metal2
 stack 22.49 19.1 2
 stack 22.49 34.1 2
-rect metal1 17.36 22.6 17.66 23.8
+stack 17.51 21.5 2
+stack 17.51 25.0 2
+rect metal2 17.36 21.5 17.66 25.0
 
 # ports
 pin VBN metal3 18.2 19.0 18.6 21.0

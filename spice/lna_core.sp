@@ -5,10 +5,23 @@
 .include ../build/lna_replica.spice
 
 .subckt lna_core IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS
-Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDD VSS lna_input
+Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
 Xfeedback OUT1 GN VBSF VNSINK VDD VSS lna_feedback
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD VSS lna_buffer
-Xreplica VREP VBN VCAS VBP VDD VSS lna_replica
+Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
+
+* Rails of the stack and its replica. Extraction is capacitance only, so the drawn source buses
+* are estimated here: the stack's from its ports to M1's and M3's sources, lumped over the row,
+* and the replica's through its own straps and vias plus 20 um of metal4 from its tie point,
+* which is the stack's own port.
+Rstack_vdd VDD VDDS 0.45
+Rstack_vss VSSS VSS 0.43
+Rreplica_vdd VDDS VDDR 2.2
+Rreplica_vss VSSR VSSS 2.2
+
+* SF2's isolated p-well on RFOUT against its deep n-well on VDD. Extraction keeps only an area
+* term of this junction (15.8 fF), so the kit's diode is added with the drawn area and perimeter.
+Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 
 * wiring between leaves, estimated for short upper-metal routes
 Cwire_gn GN VSS 10f

@@ -39,10 +39,3 @@ C {iopin.sym} 900 80 0 0 {name=p72 lab=VBBUF}
 C {iopin.sym} 900 120 0 0 {name=p73 lab=VNSINK}
 C {iopin.sym} 900 160 0 0 {name=p74 lab=VDD}
 C {iopin.sym} 900 200 0 0 {name=p75 lab=VSS}
-T {estimated wire loads, removed once the cell is drawn} 0 330 0 0 0.25 0.25 {}
-C {capa.sym} 0 420 0 0 {name=Cwgate m=1 value=5f}
-C {lab_pin.sym} 0 390 0 1 {name=l80 lab=GATE}
-C {lab_pin.sym} 0 450 0 1 {name=l81 lab=VSS}
-C {capa.sym} 150 420 0 0 {name=Cwsource m=1 value=10f}
-C {lab_pin.sym} 150 390 0 1 {name=l82 lab=RFOUT}
-C {lab_pin.sym} 150 450 0 1 {name=l83 lab=VSS}

@@ -124,22 +124,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 400 0 0 {name=Ccas4 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1860 370 0 1 {name=pccas3a lab=VCAS}
 C {lab_pin.sym} 1860 430 0 1 {name=pccas3b lab=VSS}
 T {Ccas, 4 x 1 pF units: M2's gate at RF ground} 1520 320 0 0 0.2 0.2 {}
-T {estimated wire loads, removed once the cell is drawn} 700 330 0 0 0.25 0.25 {}
-C {capa.sym} 700 420 0 0 {name=Cwin m=1 value=20f}
-C {lab_pin.sym} 700 390 0 1 {name=p37 lab=IN}
-C {lab_pin.sym} 700 450 0 1 {name=p38 lab=VSS}
-C {capa.sym} 850 420 0 0 {name=Cwgn m=1 value=15f}
-C {lab_pin.sym} 850 390 0 1 {name=p39 lab=GN}
-C {lab_pin.sym} 850 450 0 1 {name=p40 lab=VSS}
-C {capa.sym} 1000 420 0 0 {name=Cwgp m=1 value=15f}
-C {lab_pin.sym} 1000 390 0 1 {name=p41 lab=GP}
-C {lab_pin.sym} 1000 450 0 1 {name=p42 lab=VSS}
-C {capa.sym} 1150 420 0 0 {name=Cwout m=1 value=20f}
-C {lab_pin.sym} 1150 390 0 1 {name=p43 lab=OUT1}
-C {lab_pin.sym} 1150 450 0 1 {name=p44 lab=VSS}
-C {capa.sym} 1300 420 0 0 {name=Cwnx m=1 value=10f}
-C {lab_pin.sym} 1300 390 0 1 {name=p45 lab=NX}
-C {lab_pin.sym} 1300 450 0 1 {name=p46 lab=VSS}
 C {iopin.sym} -300 -300 0 1 {name=p50 lab=IN}
 C {iopin.sym} -300 -270 0 1 {name=p51 lab=GN}
 C {iopin.sym} -300 -240 0 1 {name=p52 lab=GP}

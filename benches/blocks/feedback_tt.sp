@@ -10,7 +10,7 @@ lna_feedback at tt: DC levels, gain from OUT1 to GN, input capacitance, high-pas
 Vdd vdd 0 1.8
 Vbsf vbsf 0 1.30
 Iref vdd vnsink 50u
-Xref vnsink vnsink 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xref vnsink vnsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * OUT1 stands for the stack output, 1.5 kohm at 0.9 V
 Vsrc src 0 dc 0.9 ac 1
