@@ -8,7 +8,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists layout test sim signoff check crossings clean
+.PHONY: netlists layout test sim signoff check crossings gate-resistance clean
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -49,6 +49,10 @@ check: netlists
 # once, outside CI: the benches at the crossings of the ranges, into doc/crossings.md
 crossings: netlists layout
 	python3 benches/crossings.py
+
+# once, outside CI: the estimated gate resistance of M1 and M3 added, into doc/gate-resistance.md
+gate-resistance: netlists layout
+	python3 benches/gate_resistance.py
 
 clean:
 	rm -rf build

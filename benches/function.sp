@@ -31,7 +31,8 @@ let from = ton + 6/tone
 let to = from + 10/tone
 let stop = to + 0.1e-9
 let start = ton - 1e-9
-tran 10n $&stop $&start
+* TMAX is given, because its default of (tstop - tstart)/50 would hold the power-up to 0.1 ns
+tran 10n $&stop $&start 10n
 
 let omega = 2*pi*tone
 let in_phase = v(p2)*cos(omega*time)

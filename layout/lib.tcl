@@ -51,7 +51,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # into bars on poly, li and metal1. The generator contacts a short gate at one end only, so the
 # bars halve the gate resistance and take a contact at each end of every finger.
 # Returns a dict: cols (x of the source/drain columns, drain first), ytop and ybot (gate bar
-# centres), pitch.
+# centres), pitch, and ringx (x offset of the guard ring's contact line from the centre).
 proc mos {type x y w l nf {guard 1}} {
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
@@ -110,8 +110,10 @@ proc mos {type x y w l nf {guard 1}} {
     property FIXED_BBOX {}
     set moved {}
     foreach c $cols {lappend moved [expr {$c + $x}]}
+    set fw [expr {$pitch + 0.29}]
+    set ringx [expr {(($nf - 1) * $pitch + $fw) / 2.0 + 0.425}]
     return [dict create cols $moved ytop [expr {[lindex $bars 0] + $y}] \
-                ybot [expr {[lindex $bars 1] + $y}] pitch $pitch]
+                ybot [expr {[lindex $bars 1] + $y}] pitch $pitch ringx $ringx]
 }
 
 # drain and source straps on metal2 across a device, vias on alternate columns
@@ -131,6 +133,72 @@ proc gate {d xg} {
         stack $xg $yy 3
     }
     rect metal3 [expr {$xg - 0.2}] [dict get $d ybot] [expr {$xg + 0.2}] [dict get $d ytop]
+}
+
+# Source and drain columns as the stack and its replica draw them, so that both see the same
+# contact and li resistance in every finger.
+
+# geometry helpers of this cell
+proc erasebox {layer x1 y1 x2 y2} {
+    set o $::off
+    box [expr {$x1 + $o}]um [expr {$y1 + $o}]um [expr {$x2 + $o}]um [expr {$y2 + $o}]um
+    erase $layer
+}
+
+proc finger_x {d i} {
+    set cols [dict get $d cols]
+    return [expr {([lindex $cols $i] + [lindex $cols [expr {$i + 1}]]) / 2.0}]
+}
+
+proc column_x {d i} {
+    return [lindex [dict get $d cols] $i]
+}
+
+# a via1 of height H on each listed source/drain column
+proc colvias {d y cols {h 0.8}} {
+    foreach i $cols {
+        set x [column_x $d $i]
+        cut metal1 $x $y 0.30 [expr {$h + 0.16}]
+        cut via1 $x $y 0.26 $h
+    }
+}
+
+proc span {from to {step 1}} {
+    set r {}
+    for {set i $from} {$i <= $to} {incr i $step} {lappend r $i}
+    return $r
+}
+
+# Keeps li and the diffusion contacts of the source/drain column at x only from la to lb, and
+# metal1 and mcons only from ya to yb (relative to the row centre yc). Li or metal1 beside a gate
+# bar, a gate finger or a column of another net is capacitance on both nets. A drain column can
+# lose most of its li, because the diffusion carries its current the rest of the way.
+proc column {x yc la lb ya yb {diff ndiff}} {
+    set c [expr {$diff eq "pdiff" ? "pdc" : "ndc"}]
+    erasebox viali [expr {$x - 0.2}] [expr {$yc - 2.1}] [expr {$x + 0.2}] [expr {$yc + 2.1}]
+    erasebox metal1 [expr {$x - 0.2}] [expr {$yc - 2.1}] [expr {$x + 0.2}] [expr {$yc + 2.1}]
+    foreach {a b} [list -2.1 $la $lb 2.1] {
+        erasebox locali [expr {$x - 0.2}] [expr {$yc + $a}] [expr {$x + 0.2}] [expr {$yc + $b}]
+    }
+    foreach {a b} [list -2.0 [expr {$la + 0.08}] [expr {$lb - 0.08}] 2.0] {
+        erasebox $c [expr {$x - 0.1}] [expr {$yc + $a}] [expr {$x + 0.1}] [expr {$yc + $b}]
+        rect $diff [expr {$x - 0.165}] [expr {$yc + $a}] [expr {$x + 0.165}] [expr {$yc + $b}]
+    }
+    rect locali [expr {$x - 0.085}] [expr {$yc + $la}] [expr {$x + 0.085}] [expr {$yc + $lb}]
+    rect viali [expr {$x - 0.085}] [expr {$yc + $ya}] [expr {$x + 0.085}] [expr {$yc + $yb}]
+    rect metal1 [expr {$x - 0.115}] [expr {$yc + $ya - 0.06}] [expr {$x + 0.115}] [expr {$yc + $yb + 0.06}]
+}
+
+# via1 and via2 stacked on each listed drain column, up to a metal3 bus 0.34 um high at y
+proc drainbus {d y cols x1 x2} {
+    foreach i $cols {
+        set x [column_x $d $i]
+        cut metal1 $x $y 0.30 0.42
+        cut metal2 $x $y 0.37 0.32
+        cut via1 $x $y 0.26 0.26
+        cut via2 $x $y 0.28 0.28
+    }
+    rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
 # Magic's own DRC count in the log, then the cell as GDS beside it

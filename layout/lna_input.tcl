@@ -2,22 +2,6 @@ source [file join [file dirname [info script]] lib.tcl]
 file delete -force lna_input.mag
 load lna_input -force
 
-# geometry helpers of this cell
-proc erasebox {layer x1 y1 x2 y2} {
-    set o $::off
-    box [expr {$x1 + $o}]um [expr {$y1 + $o}]um [expr {$x2 + $o}]um [expr {$y2 + $o}]um
-    erase $layer
-}
-
-proc finger_x {d i} {
-    set cols [dict get $d cols]
-    return [expr {([lindex $cols $i] + [lindex $cols [expr {$i + 1}]]) / 2.0}]
-}
-
-proc column_x {d i} {
-    return [lindex [dict get $d cols] $i]
-}
-
 # vias from metal LO up to metal HI at (x, y), with the pads that stack draws
 proc vias {x y lo hi} {
     global viaName viaSize
@@ -28,21 +12,6 @@ proc vias {x y lo hi} {
         cut metal$m $x $y [expr {$w + 0.2}] $ph
         cut $viaName($m) $x $y $w $h
     }
-}
-
-# a via1 on each listed source/drain column, for a strap 1 um high (0.7 um for OUT1's)
-proc colvias {d y cols {h 0.8}} {
-    foreach i $cols {
-        set x [column_x $d $i]
-        cut metal1 $x $y 0.30 [expr {$h + 0.16}]
-        cut via1 $x $y 0.26 $h
-    }
-}
-
-proc span {from to {step 1}} {
-    set r {}
-    for {set i $from} {$i <= $to} {incr i $step} {lappend r $i}
-    return $r
 }
 
 # Splits the merged gate bars between finger k and finger k + 1. Adjacent heads at this pitch
@@ -68,29 +37,24 @@ proc cutbar {d k e} {
     }
 }
 
-# Keeps metal1 and its contacts on a source/drain column at x only from ya to yb (relative to
-# the row centre yc). OUT1's columns keep them under their own strap alone, and the columns
-# beside them keep them clear of it: full-height metal1 beside OUT1 doubles its capacitance.
-proc contacts {x yc ya yb} {
-    erasebox viali [expr {$x - 0.2}] [expr {$yc - 2.1}] [expr {$x + 0.2}] [expr {$yc + 2.1}]
-    erasebox metal1 [expr {$x - 0.2}] [expr {$yc - 2.1}] [expr {$x + 0.2}] [expr {$yc + 2.1}]
-    rect locali [expr {$x - 0.085}] [expr {$yc - 2.02}] [expr {$x + 0.085}] [expr {$yc + 2.02}]
-    rect viali [expr {$x - 0.085}] [expr {$yc + $ya}] [expr {$x + 0.085}] [expr {$yc + $yb}]
-    rect metal1 [expr {$x - 0.115}] [expr {$yc + $ya - 0.06}] [expr {$x + 0.115}] [expr {$yc + $yb + 0.06}]
+# One 22.5 um MIM unit with its capm centred on (ux, uy). The generator's bottom-plate contact
+# strip on metal4 is removed and the metal3 beyond capm cut back to the 0.14 um rule, because the
+# pairs are joined on metal3 and every square micron of bottom plate is capacitance on IN.
+proc mimunit {ux uy} {
+    place sky130_fd_pr__cap_mim_m3_1 [expr {$ux + 0.73}] $uy w 22.5 l 22.5
+    erasebox via3 [expr {$ux + 11.6}] [expr {$uy - 11.5}] [expr {$ux + 13.0}] [expr {$uy + 11.5}]
+    erasebox metal4 [expr {$ux + 11.6}] [expr {$uy - 11.5}] [expr {$ux + 13.0}] [expr {$uy + 11.5}]
+    erasebox metal3 [expr {$ux + 11.39}] [expr {$uy - 11.5}] [expr {$ux + 13.0}] [expr {$uy + 11.5}]
 }
 
-# A gate bus on metal2, wide from x1 to x2 except where a metal3 link crosses it at one of
-# GAPS: there it keeps only its narrow core (nlo to nhi, none if empty), to hold down the
-# crossing's capacitance. The gate bar's own metal1 carries the current across.
-proc gatebus {x1 x2 ylo yhi nlo nhi gaps} {
-    if {$nhi > $nlo} {rect metal2 $x1 $nlo $x2 $nhi}
-    set a $x1
-    foreach g [lsort -real $gaps] {
-        set b [expr {min($g - 0.55, $x2)}]
-        if {$b > $a} {rect metal2 $a $ylo $b $yhi}
-        set a [expr {max($a, $g + 0.55)}]
-    }
-    if {$x2 > $a} {rect metal2 $a $ylo $x2 $yhi}
+# a 1 x 2 pair of units 0.84 um apart (capm.2a), bottom plates joined between them
+proc mimpair {uy} {
+    mimunit -11.67 $uy
+    mimunit 11.67 $uy
+    rect metal3 -0.6 [expr {$uy - 11.39}] 0.6 [expr {$uy + 11.39}]
+    erasebox metal3 -23.2 [expr {$uy + 11.39}] 23.2 [expr {$uy + 11.5}]
+    erasebox metal3 -23.2 [expr {$uy - 11.5}] 23.2 [expr {$uy - 11.39}]
+    erasebox metal3 -23.2 [expr {$uy - 11.5}] -23.06 [expr {$uy + 11.5}]
 }
 
 # a 2 x 2 array of 22.5 um MIM units centred on (cx, cy), bottom plates joined on metal3
@@ -106,6 +70,17 @@ proc plates {cx cy side y1 y2} {
     foreach {a b} {-24.565 -2.455 0.995 23.105} {
         rect metal4 [expr {$cx + $a}] [expr {min($edge, $y1)}] [expr {$cx + $b}] [expr {max($edge, $y2)}]
     }
+}
+
+# vias from a gate bar up to metal4 with the smallest pads the rules allow
+proc gatestack {x y} {
+    cut metal1 $x $y 0.38 0.32
+    cut metal2 $x $y 0.38 0.32
+    cut via1 $x $y 0.26 0.26
+    cut via2 $x $y 0.28 0.28
+    cut metal3 $x $y 0.49 0.49
+    cut via3 $x $y 0.32 0.32
+    cut metal4 $x $y 0.49 0.49
 }
 
 # a mcon on the bottom side of a resistor's guard ring, for a resistor centred on (x, y)
@@ -127,6 +102,28 @@ set m2d [mos nfet 0 $y2 4 0.15 2]
 set m2b [mos nfet 9.3 $y2 4 0.15 32]
 set m3 [mos pfet 0 $y3 4 0.15 64]
 
+# The ring sides below M1 and above M3 are redrawn 0.6 um further out, away from the gate bars.
+# The sides between the rows stay where the generator put them.
+foreach {x1 x2} {-16.75 16.75} {
+    erasebox psubdiffcont $x1 -2.9 $x2 -2.67
+    erasebox locali $x1 -2.9 $x2 -2.67
+}
+foreach layer {psubdiff locali} {
+    rect $layer -16.975 -3.47 16.975 -3.3
+    rect $layer -16.975 -3.47 -16.805 -2.7
+    rect $layer 16.805 -3.47 16.975 -2.7
+}
+rect psubdiffcont -16.5 -3.47 16.5 -3.3
+erasebox nsubdiffcont -15.8 [expr {$y3 + 2.7}] 15.8 [expr {$y3 + 2.95}]
+erasebox locali -15.8 [expr {$y3 + 2.7}] 15.8 [expr {$y3 + 2.95}]
+foreach layer {nsubdiff locali} {
+    rect $layer -16.015 [expr {$y3 + 3.33}] 16.015 [expr {$y3 + 3.5}]
+    rect $layer -16.015 [expr {$y3 + 2.8}] -15.845 [expr {$y3 + 3.5}]
+    rect $layer 15.845 [expr {$y3 + 2.8}] 16.015 [expr {$y3 + 3.5}]
+}
+rect nsubdiffcont -15.5 [expr {$y3 + 3.33}] 15.5 [expr {$y3 + 3.5}]
+rect nwell -16.195 [expr {$y3 + 2.8}] 16.195 [expr {$y3 + 3.68}]
+
 # M1 row gate groups: dummy, 32 of M1, M1D, 32 of M1, dummy
 cutbar $m1 0 1
 cutbar $m1 32 32
@@ -136,71 +133,77 @@ foreach yb [list [dict get $m1 ytop] [dict get $m1 ybot]] {
     rect metal1 -17.005 [expr {$yb - 0.15}] -16.0 [expr {$yb + 0.15}]
     rect metal1 16.0 [expr {$yb - 0.15}] 17.005 [expr {$yb + 0.15}]
 }
-set gnfingers [concat [span 2 30 2] [span 36 64 2]]
 
-# M1 straps: NX above, VSS below on metal2 to metal4
+# M1 columns: VSS nearly full height, NX only under its strap
+set vsscols [concat 0 [span 1 67 2] 68]
 set nxcols [concat [span 2 32 2] [span 36 66 2]]
-rect metal2 -15.66 0.8 15.66 1.8
-colvias $m1 1.3 $nxcols
-rect metal2 -37.5 -1.8 17.3 -0.8
-colvias $m1 -1.3 [concat 0 [span 1 67 2] 68]
-colvia -16.89 -1.3
-colvia 16.89 -1.3
-rect metal3 -16.6 -1.7 21.5 -0.9
-rect metal3 16.9 -3.3 21.5 -0.9
-cut via2 0 -1.3 32.6 0.32
-rect metal4 -16.6 -1.7 16.6 -0.9
-cut via3 0 -1.3 32.6 0.40
+foreach i $vsscols {column [column_x $m1 $i] $y1 -1.865 1.865 -1.69 1.69}
+foreach i $nxcols {column [column_x $m1 $i] $y1 -1.525 1.525 0.9 1.2}
+column 0 $y1 -1.525 1.525 0.1 0.6
+
+# M1 straps: NX above the centre, VSS below
+rect metal2 -15.66 0.8 15.66 1.3
+colvias $m1 1.05 $nxcols 0.26
+rect metal2 -16.6 -1.75 19.6 -0.45
+rect metal2 -37.5 -1.75 -16.6 -0.75
+colvias $m1 -1.1 $vsscols
+colvia -16.89 -1.1
+colvia 16.89 -1.1
+rect metal3 -16.6 -1.45 -1.36 -0.05
+rect metal3 -0.24 -1.45 19.6 -0.05
+rect metal3 16.6 -2.2 19.6 0.3
+cut via2 -8.98 -0.95 14.64 0.32
+cut via2 9.33 -0.95 18.54 0.32
 
 # M2 halves: NX on the even columns, OUT1 on the odd ones
 foreach d [list $m2a $m2b] {
-    foreach i [span 0 32 2] {contacts [column_x $d $i] $y2 -1.88 0.4}
-    foreach i [span 1 31 2] {contacts [column_x $d $i] $y2 0.7 1.3}
+    foreach i [span 0 32 2] {column [column_x $d $i] $y2 -1.865 1.865 -1.15 -0.85}
+    foreach i [span 1 31 2] {column [column_x $d $i] $y2 -0.845 1.185 0.5 0.8}
     set x1 [expr {[column_x $d 0] - 0.3}]
     set x2 [expr {[column_x $d 32] + 0.3}]
-    rect metal2 $x1 [expr {$y2 - 1.8}] $x2 [expr {$y2 - 0.8}]
-    colvias $d [expr {$y2 - 1.3}] [span 0 32 2]
-    rect metal2 $x1 [expr {$y2 + 0.65}] $x2 [expr {$y2 + 1.35}]
-    colvias $d [expr {$y2 + 1.0}] [span 1 31 2] 0.6
-    rect metal3 $x1 [expr {$y2 + 0.75}] $x2 [expr {$y2 + 1.25}]
-    cut via2 [expr {($x1 + $x2) / 2.0}] [expr {$y2 + 1.0}] [expr {$x2 - $x1 - 0.6}] 0.32
+    rect metal2 $x1 [expr {$y2 - 1.25}] $x2 [expr {$y2 - 0.75}]
+    colvias $d [expr {$y2 - 1.0}] [span 0 32 2] 0.26
+    drainbus $d [expr {$y2 + 0.65}] [span 1 31 2] $x1 $x2
 }
-rect metal3 17.0 [expr {$y2 + 0.75}] 19.5 [expr {$y2 + 1.25}]
 
-# M3 straps: OUT1 below, VDD above on metal2 to metal4, ring tied to VDD
-foreach i [span 0 64 2] {contacts [column_x $m3 $i] $y3 -0.4 1.88}
-foreach i [span 1 63 2] {contacts [column_x $m3 $i] $y3 -1.3 -0.7}
-rect metal2 -15.2 [expr {$y3 - 1.35}] 15.2 [expr {$y3 - 0.65}]
-colvias $m3 [expr {$y3 - 1.0}] [span 1 63 2] 0.6
-rect metal3 -15.2 [expr {$y3 - 1.25}] 15.2 [expr {$y3 - 0.75}]
-cut via2 0 [expr {$y3 - 1.0}] 29.8 0.32
-rect metal2 -16.3 [expr {$y3 + 0.8}] 16.3 [expr {$y3 + 1.8}]
-colvias $m3 [expr {$y3 + 1.3}] [span 0 64 2]
-colvia -15.93 [expr {$y3 + 1.3}]
-colvia 15.93 [expr {$y3 + 1.3}]
-rect metal3 -16.0 [expr {$y3 + 0.9}] 21.5 [expr {$y3 + 1.7}]
-rect metal3 16.5 [expr {$y3 + 0.9}] 21.5 15.5
-cut via2 0 [expr {$y3 + 1.3}] 31.4 0.32
-rect metal4 -15.5 [expr {$y3 + 0.9}] 15.5 [expr {$y3 + 1.7}]
-cut via3 0 [expr {$y3 + 1.3}] 30.4 0.40
+# M3: OUT1 below, VDD above, ring tied to VDD. OUT1's li keeps 1.35 um and four contacts of each
+# column, which takes 8 fF off OUT1 and puts about 7 ohm more in series with M3's drains. M3R
+# in the replica needs the same trim, or the drop shifts OUT1 against the replica.
+foreach i [span 0 64 2] {column [column_x $m3 $i] $y3 -1.865 1.865 -0.4 1.69 pdiff}
+foreach i [span 1 63 2] {column [column_x $m3 $i] $y3 -1.185 0.165 -1.0 -0.7 pdiff}
+drainbus $m3 [expr {$y3 - 0.85}] [span 1 63 2] -16.65 16.65
+rect metal2 -16.3 [expr {$y3 + 0.45}] 19.6 [expr {$y3 + 1.75}]
+colvias $m3 [expr {$y3 + 1.1}] [span 0 64 2]
+colvia -15.93 [expr {$y3 + 1.1}]
+colvia 15.93 [expr {$y3 + 1.1}]
+rect metal3 -16.0 [expr {$y3 + 0.05}] 19.6 [expr {$y3 + 1.45}]
+rect metal3 16.95 [expr {$y3 - 0.3}] 19.6 [expr {$y3 + 2.0}]
+cut via2 0 [expr {$y3 + 0.95}] 31.4 0.32
 
-# NX links, and OUT1's drain bus joined on metal3
-set nxlinks {-14.5 -12.5 -10.5 -8.5 -6.5 -4.5 -2.5 2.5 4.5 6.5 8.5 10.5 12.5 14.5}
-set outlinks {-14.5 -10.5 -6.5 -2.5 2.5 6.5 10.5 14.5}
+# NX links from M1's strap to M2's
+set nxlinks {}
+foreach k {9 25 42 58} {lappend nxlinks [finger_x $m1 $k]}
 foreach x $nxlinks {
-    rect metal3 [expr {$x - 0.3}] 0.8 [expr {$x + 0.3}] [expr {$y2 - 0.8}]
-    cut via2 $x 1.3 0.32 0.8
-    cut via2 $x [expr {$y2 - 1.3}] 0.32 0.8
-}
-foreach x $outlinks {
-    rect metal3 [expr {$x - 0.25}] [expr {$y2 + 1.0}] [expr {$x + 0.25}] [expr {$y3 - 1.0}]
+    foreach y [list 1.05 [expr {$y2 - 1.0}]] {
+        cut metal2 $x $y 0.38 0.38
+        cut via2 $x $y 0.28 0.28
+        cut metal3 $x $y 0.4 0.4
+    }
+    rect metal3 [expr {$x - 0.2}] 1.05 [expr {$x + 0.2}] [expr {$y2 - 1.0}]
 }
 
-# bias pair: NXD from M1D's drain up to M2D's sources, IBN from M2D's drain to M1D's gate
-colvia 0 0
-rect metal2 -1.16 -0.27 0.2 0.27
-vias -0.9 0 2 3
-rect metal3 -1.1 -0.26 -0.7 [expr {$y2 - 0.35}]
+# OUT1 joined at both row ends, clear of the gate bars
+foreach x {-16.4 16.4} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y2 + 0.48}] [expr {$x + 0.25}] [expr {$y3 - 0.68}]
+}
+rect metal3 16.4 [expr {$y2 + 0.48}] 19.5 [expr {$y2 + 0.82}]
+
+# Bias pair: NXD from M1D's drain up to M2D's sources, IBN from M2D's drain to M1D's top bar.
+# M1D carries DC only, so its bottom bar takes its gate through the two fingers.
+colvia 0 0.35
+rect metal2 -1.16 0.08 0.2 0.62
+vias -0.8 0.35 2 3
+rect metal3 -1.0 0.09 -0.6 [expr {$y2 - 0.35}]
 vias -0.9 [expr {$y2 - 0.35}] 2 3
 foreach i {0 2} {colvia [column_x $m2d $i] [expr {$y2 - 0.35}]}
 rect metal2 -1.16 [expr {$y2 - 0.62}] 0.63 [expr {$y2 - 0.08}]
@@ -208,141 +211,126 @@ colvia 0 [expr {$y2 + 0.35}]
 vias 0 [expr {$y2 + 0.35}] 2 4
 stack 0 [dict get $m1 ytop] 4
 rect metal4 -0.3 2.0 0.3 [expr {$y2 + 0.65}]
-rect metal4 -21.7 3.85 0.3 4.35
-# IBN's metal3 stays 1.34 um clear of Cn's top plate, which capm.11 asks of unrelated metal3
-stack 0 [dict get $m1 ybot] 2
-rect metal2 -0.23 -3.3 0.23 -2.15
-rect metal2 -35.5 -3.3 0.23 -2.9
-vias -21.4 -3.1 2 3
-rect metal3 -21.6 -3.36 -21.2 4.4
-vias -21.4 4.1 3 4
+rect metal4 -19.3 4.32 0.3 4.82
+vias -19.0 4.57 3 4
+rect metal3 -19.15 -2.2 -18.85 4.57
+vias -19.0 -2.2 2 3
+rect metal2 -32.9 -2.4 -19.0 -2.0
 
-# GN: bottom bar to metal4, top bar on metal2 fed from both ends
-foreach i $gnfingers {
-    stack [finger_x $m1 $i] [dict get $m1 ybot] 4
-    stack [finger_x $m1 $i] [dict get $m1 ytop] 2
+# GN: the bottom bar straight onto Cn's plates, the top bar from both row ends. The top bar has
+# no stack next to an NX link, to keep the link 0.3 um from the metal3 pads.
+set gnbottom [concat [span 2 30 2] [span 36 64 2]]
+set gntop {}
+foreach i $gnbottom {
+    set x [finger_x $m1 $i]
+    set clear 1
+    foreach g $nxlinks {if {abs($x - $g) < 0.8} {set clear 0}}
+    if {$clear} {lappend gntop $i}
 }
+foreach i $gnbottom {gatestack [finger_x $m1 $i] [dict get $m1 ybot]}
+foreach i $gntop {gatestack [finger_x $m1 $i] [dict get $m1 ytop]}
 set yb [dict get $m1 ybot]
-foreach {a b} {-15.42 -1.38 0.9 14.94} {
-    rect metal2 $a [expr {$yb - 0.16}] $b [expr {$yb + 0.16}]
-    rect metal3 $a [expr {$yb - 0.26}] $b [expr {$yb + 0.26}]
-}
-rect metal2 -19.3 1.95 -0.6 2.75
-rect metal2 0.6 1.95 19.3 2.75
-rect metal4 -24.565 -3.7 23.105 -2.0
-foreach x {-18.65 18.65} {
-    rect metal4 [expr {$x - 0.75}] -3.7 [expr {$x + 0.75}] 2.9
-    rect metal3 [expr {$x - 0.75}] 1.8 [expr {$x + 0.75}] 2.9
-    rect metal2 [expr {$x - 0.75}] 1.8 [expr {$x + 0.75}] 2.9
-    cut via2 $x 2.35 1.3 0.9
-    cut via3 $x 2.35 1.3 0.9
-}
+set yt [dict get $m1 ytop]
+rect metal4 -15.4 -4.4 15.4 [expr {$yb + 0.3}]
+rect metal4 -18.3 [expr {$yt - 0.5}] -1.4 [expr {$yt + 0.5}]
+rect metal4 1.4 [expr {$yt - 0.5}] 18.3 [expr {$yt + 0.5}]
+rect metal4 -18.3 -4.4 -17.3 $yt
+rect metal4 17.3 -4.4 18.3 $yt
 
-# VCAS: both M2 bars on metal2, joined at the left, the top one open under OUT1's links
+# VCAS: both M2 bars on metal2, joined at the left
 foreach d [list $m2a $m2b] {
     foreach i [span 1 31 2] {
         set x [finger_x $d $i]
         stack $x [dict get $d ybot] 2
-        set clear 1
-        foreach g $outlinks {if {abs($x - $g) < 0.8} {set clear 0}}
-        if {$clear} {stack $x [dict get $d ytop] 2}
+        stack $x [dict get $d ytop] 2
     }
 }
 stack 0 [dict get $m2d ybot] 2
 stack 0 [dict get $m2d ytop] 2
 set yb [dict get $m2a ybot]
-rect metal2 -20.56 [expr {$yb - 0.18}] 17.1 [expr {$yb + 0.18}]
-vias -20.3 $yb 2 3
 set yt [dict get $m2a ytop]
-gatebus -20.56 17.1 [expr {$yt - 0.18}] [expr {$yt + 0.18}] 0 0 $outlinks
-vias -20.3 $yt 2 3
-rect metal3 -20.5 [dict get $m2a ybot] -20.1 [dict get $m2a ytop]
-vias -20.3 5.2 3 4
+rect metal2 -19.5 [expr {$yb - 0.18}] 17.1 [expr {$yb + 0.18}]
+rect metal2 -19.5 [expr {$yt - 0.18}] 17.1 [expr {$yt + 0.18}]
+rect metal2 -19.5 [expr {$yb - 0.18}] -19.1 [expr {$yt + 0.18}]
+vias -19.3 7.3 2 4
 
-# GP: top bar to metal4, bottom bar on metal2 fed from both ends
+# GP: the top bar straight onto Cp's plates, the bottom bar from both row ends
 foreach i [span 1 63 2] {
-    stack [finger_x $m3 $i] [dict get $m3 ytop] 4
-    stack [finger_x $m3 $i] [dict get $m3 ybot] 2
+    gatestack [finger_x $m3 $i] [dict get $m3 ytop]
+    gatestack [finger_x $m3 $i] [dict get $m3 ybot]
 }
+set yb [dict get $m3 ybot]
 set yt [dict get $m3 ytop]
-rect metal2 -15.2 [expr {$yt - 0.16}] 15.2 [expr {$yt + 0.16}]
-rect metal3 -15.2 [expr {$yt - 0.26}] 15.2 [expr {$yt + 0.26}]
-gatebus -18.15 18.15 9.2 9.995 9.635 9.995 $outlinks
-rect metal4 -24.565 [expr {$y3 + 2.0}] 23.105 [expr {$y3 + 3.7}]
-foreach x {-17.55 17.55} {
-    rect metal4 [expr {$x - 0.75}] 9.1 [expr {$x + 0.75}] [expr {$y3 + 2.5}]
-    rect metal3 [expr {$x - 0.75}] 9.1 [expr {$x + 0.75}] 10.2
-    rect metal2 [expr {$x - 0.75}] 9.1 [expr {$x + 0.75}] 10.2
-    cut via2 $x 9.65 1.3 0.9
-    cut via3 $x 9.65 1.3 0.9
-}
+rect metal4 -15.4 [expr {$yt - 0.3}] 15.4 16.6
+rect metal4 -18.3 [expr {$yb - 0.4}] 18.3 [expr {$yb + 0.4}]
+rect metal4 -18.3 $yb -17.3 16.6
+rect metal4 17.3 $yb 18.3 16.6
 
-# Cn below the stack, Cp above it, IN on their bottom plates
-set cyn [expr {$y1 - 4.0 - 24.1}]
-set cyp [expr {$y3 + 4.0 + 24.1}]
-mim 0 $cyn
-plates 0 $cyn 1 -3.7 -3.7
-mim 0 $cyp
-plates 0 $cyp -1 [expr {$y3 + 3.7}] [expr {$y3 + 3.7}]
-rect metal3 -24.96 [expr {$cyn + 23.4}] -22.6 [expr {$cyp - 23.4}]
+# Cn right below M1 and Cp right above M3, IN on the bottom plates, joined at the left. Their
+# capm is 1.34 um from the gate stacks' metal3 pads (capm.11).
+set cyn -15.2
+set cyp 27.45
+mimpair $cyn
+mimpair $cyp
+rect metal3 -23.06 [expr {$cyn + 11.39}] -20.66 [expr {$cyp - 11.39}]
 
-# Ccas and Cbn to the left, VSS on their bottom plates
+# Ccas and Cbn to the left, VSS on their bottom plates. VCAS leaves Ccas below y = 5.7 um,
+# clear of the bottom-plate contact strips that start 0.3 um above it.
 set cxb -61
 mim $cxb 30.1
-plates $cxb 30.1 -1 4.7 4.7
-rect metal4 -85.565 4.7 -20.0 5.7
+plates $cxb 30.1 -1 5.0 5.0
+rect metal4 -85.565 5.0 -34.0 5.7
+rect metal4 -34.6 5.0 -34.0 7.6
+rect metal4 -34.6 7.0 -19.0 7.6
 mim $cxb -30.1
 plates $cxb -30.1 1 -4.7 -4.7
-rect metal4 -85.565 -5.7 -29.2 -4.7
+rect metal4 -85.565 -5.7 -27.8 -4.7
 rect metal3 -37.5 -6.7 -36.04 6.7
-vias -36.8 -1.3 2 3
+vias -36.8 -1.25 2 3
 
-# Rret from IN down to VSS
-place sky130_fd_pr__res_high_po_0p35 -27.5 -31.0 l 46
-stack -27.5 -7.0 3
-rect metal3 -27.8 -7.3 -24.9 -6.7
-stack -27.5 -55.0 3
-rect metal3 -37.5 -55.3 -27.2 -54.7
+# Rret from IN down to VSS, right beside Cn
+place sky130_fd_pr__res_high_po_0p35 -25.1 -31.0 l 46
+stack -25.1 -7.0 3
+rect metal3 -25.4 -7.3 -22.9 -6.7
+stack -25.1 -55.0 3
+rect metal3 -37.5 -55.3 -24.8 -54.7
 rect metal3 -37.5 -55.3 -36.04 -53.4
-set yr [ringtie -27.5 -31.0 25.91]
-rect metal1 -27.625 $yr -27.375 -54.5
+set yr [ringtie -25.1 -31.0 25.91]
+rect metal1 -25.225 $yr -24.975 -54.5
 
 # Rbn (VBN to GN) and Rfn (VBN to IBN)
-foreach x {-30.5 -33.5} {
-    place sky130_fd_pr__res_high_po_0p35 $x -18.0 l 18.4
-    stack $x -7.8 4
-    rect metal4 [expr {$x - 0.3}] -8.1 [expr {$x + 0.3}] -4.7
-    set yr [ringtie $x -18.0 12.11]
+foreach x {-28.1 -31.1} {
+    place sky130_fd_pr__res_high_po_0p35 $x -15.6 l 18.4
+    stack $x -5.4 4
+    set yr [ringtie $x -15.6 12.11]
 }
-rect metal1 -36.5 [expr {$yr - 0.115}] -30.5 [expr {$yr + 0.115}]
+rect metal1 -36.5 [expr {$yr - 0.115}] -28.1 [expr {$yr + 0.115}]
 stack -36.3 $yr 4
-# GN reaches Cn's plate strip inside a unit, because the strip narrows between the rows
-stack -30.5 -28.2 4
-rect metal4 -30.8 -28.5 -30.2 -25.0
-rect metal4 -30.8 -26.0 -24.4 -25.0
-stack -33.5 -28.2 2
-rect metal2 -35.5 -28.4 -33.5 -28.0
-rect metal2 -35.5 -28.4 -35.1 -2.9
+stack -28.1 -25.8 4
+rect metal4 -28.4 -26.1 -22.4 -25.5
+stack -31.1 -25.8 2
+rect metal2 -32.9 -26.0 -31.1 -25.6
+rect metal2 -32.9 -26.0 -32.5 -2.0
 
-# Rbp (VBP to GP)
-place sky130_fd_pr__res_high_po_0p35 -30.5 32.0 l 18.4
-stack -30.5 21.8 4
-rect metal4 -30.8 21.5 -24.4 22.1
-stack -30.5 42.2 3
-set yr [ringtie -30.5 32.0 12.11]
-rect metal1 -36.5 [expr {$yr - 0.115}] -30.5 [expr {$yr + 0.115}]
+# Rbp (VBP to GP), right beside Cp
+place sky130_fd_pr__res_high_po_0p35 -25.1 26.8 l 18.4
+stack -25.1 16.6 4
+rect metal4 -25.4 16.3 -22.4 16.9
+stack -25.1 37.0 3
+set yr [ringtie -25.1 26.8 12.11]
+rect metal1 -36.5 [expr {$yr - 0.115}] -25.1 [expr {$yr + 0.115}]
 stack -36.3 $yr 4
 
 # ports
-pin IN metal3 -24.96 0.0 -22.6 2.0
-pin GN metal4 -24.5 -3.7 -22.5 -2.0
-pin GP metal4 -24.5 [expr {$y3 + 2.0}] -22.5 [expr {$y3 + 3.7}]
-pin OUT1 metal3 18.0 [expr {$y2 + 0.75}] 19.5 [expr {$y2 + 1.25}]
-pin IBN metal3 -21.6 0.0 -21.2 2.0
+pin IN metal3 -23.06 4.0 -20.66 6.0
+pin GN metal4 -18.1 -3.6 -17.3 -2.6
+pin GP metal4 -18.1 14.8 -17.3 15.8
+pin OUT1 metal3 18.0 [expr {$y2 + 0.48}] 19.5 [expr {$y2 + 0.82}]
+pin IBN metal3 -19.15 0.0 -18.85 2.0
 pin VBN metal4 -32.0 -5.7 -29.2 -4.7
-pin VBP metal3 -30.76 41.9 -30.24 42.5
-pin VCAS metal3 -20.5 5.8 -20.1 7.4
-pin VDD metal3 20.0 [expr {$y3 + 0.9}] 21.5 15.5
-pin VSS metal3 20.0 -3.3 21.5 -0.9
+pin VBP metal3 -25.36 36.7 -24.84 37.3
+pin VCAS metal2 -19.5 4.0 -19.1 6.0
+pin VDD metal3 18.4 [expr {$y3 + 0.15}] 19.6 [expr {$y3 + 1.45}]
+pin VSS metal3 18.4 -1.45 19.6 -0.15
 
 finish lna_input

@@ -78,26 +78,14 @@ C {lab_pin.sym} 1500 -170 0 1 {name=pcn0b lab=IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -200 0 0 {name=Cn2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=pcn1a lab=GN}
 C {lab_pin.sym} 1620 -170 0 1 {name=pcn1b lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -200 0 0 {name=Cn3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1740 -230 0 1 {name=pcn2a lab=GN}
-C {lab_pin.sym} 1740 -170 0 1 {name=pcn2b lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -200 0 0 {name=Cn4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 -230 0 1 {name=pcn3a lab=GN}
-C {lab_pin.sym} 1860 -170 0 1 {name=pcn3b lab=IN}
-T {Cn, 4 x 1 pF units: 20x M1's gate, bottom plates on IN} 1520 -280 0 0 0.2 0.2 {}
+T {Cn, 2 x 1 pF units: 10x M1's gate, bottom plates on IN} 1520 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cp1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=pcp0a lab=GP}
 C {lab_pin.sym} 1500 30 0 1 {name=pcp0b lab=IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 0 0 {name=Cp2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=pcp1a lab=GP}
 C {lab_pin.sym} 1620 30 0 1 {name=pcp1b lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=Cp3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1740 -30 0 1 {name=pcp2a lab=GP}
-C {lab_pin.sym} 1740 30 0 1 {name=pcp2b lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 0 0 0 {name=Cp4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 -30 0 1 {name=pcp3a lab=GP}
-C {lab_pin.sym} 1860 30 0 1 {name=pcp3b lab=IN}
-T {Cp, 4 x 1 pF units: 20x M3's gate, bottom plates on IN} 1520 -80 0 0 0.2 0.2 {}
+T {Cp, 2 x 1 pF units: 10x M3's gate, bottom plates on IN} 1520 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=Cbn1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=pcbn0a lab=VBN}
 C {lab_pin.sym} 1500 230 0 1 {name=pcbn0b lab=VSS}
