@@ -32,14 +32,14 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 test: netlists
 	python3 -m pytest -q tests
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # the whole check that CI runs: tests, every configuration, then what is still open
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
 	signoff lock
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -3,11 +3,11 @@
 Generated output: doc/crossings.md, rewritten by each run of `make crossings`.
 """
 
-import csv
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from record import sim_figures, write
 
 CONFIG = Path("benches/crossings.toml")
 OUTPUT = Path("doc/crossings.md")
@@ -34,21 +34,10 @@ def corners():
     return names
 
 
-def run(bench, corner):
-    """One bench at one corner; the figures come from the run's own values.csv."""
-    values = Path(f"build/signoff/{CONFIG.stem}.sim.{bench}/spec/values.csv")
-    values.unlink(missing_ok=True)
-    # signoff sim exits 1 when a row is missed, which the table shows, and 2 when it can't run
-    result = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner],
-                            capture_output=True, text=True)
-    if result.returncode not in (0, 1) or not values.exists():
-        sys.exit(f"signoff sim {bench} at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    found = {}
-    with values.open() as handle:
-        for row in csv.DictReader(handle):
-            if row["where"] == corner:
-                found[row["row"]] = (float(row["value"]), row["netlist"])
-    return found
+def drawn():
+    """The leaves that signoff/lna.toml simulates from their layout, extracted."""
+    cells = tomllib.loads(Path("signoff/lna.toml").read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
 
 
 def verdict(name, value):
@@ -58,13 +47,11 @@ def verdict(name, value):
 
 def main():
     table = {}
-    netlists = set()
     for corner in corners():
         table[corner] = {}
         for bench in BENCHES:
-            for name, (value, netlist) in run(bench, corner).items():
+            for name, value in sim_figures(CONFIG, bench, corner).items():
                 table[corner][name] = value
-                netlists.add(netlist)
         missing = [name for name, _ in COLUMNS if name not in table[corner]]
         if missing:
             sys.exit(f"{corner}: no figure for {', '.join(missing)}")
@@ -79,7 +66,8 @@ def main():
             if not verdict(name, row[name]):
                 misses.append(f"{name} at {corner}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    kinds = " and ".join(sorted(netlists))
+    leaves = drawn()
+    kinds = (", ".join(leaves) + " extracted, the others as schematics") if leaves else "every leaf as a schematic"
     text = [
         "# Crossings of the specification's ranges",
         "",
@@ -91,11 +79,8 @@ def main():
         *lines,
         "",
         "Misses: " + (", ".join(misses) if misses else "none") + ".",
-        "",
     ]
-    OUTPUT.write_text("\n".join(text))
-    print("\n".join(text))
-    return 0
+    return write(OUTPUT, text)
 
 
 if __name__ == "__main__":

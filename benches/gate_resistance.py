@@ -6,19 +6,20 @@ netlist and runs the sparam bench through a copy of signoff/lna.toml that simula
 Generated output: doc/gate-resistance.md, rewritten by each run of `make gate-resistance`.
 """
 
-import csv
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from record import sim_figures, write
 
 # High-corner figures of the kit (res_high__cap_high): poly sheet and one licon on poly
 POLY_OHM_SQ = 55.6
 LICON_OHM = 243.28
 FINGER_W = 4.0
 FINGER_L = 0.15
-# the metal1 bars and vias that feed one device's 64 fingers, lumped (drawn geometry)
-FEED_OHM = 0.27
+# the bars, metal4 and vias that feed each device's 64 fingers, lumped (drawn geometry)
+FEED_OHM = {"GN": 0.26, "GP": 0.24}
 
 CONFIG = Path("signoff/lna.toml")
 WORK = Path("build/gate_resistance")
@@ -46,7 +47,7 @@ def with_gate_resistance(netlist):
             added.append(f"Rg_{inner} {net}_feed {inner} {finger_ohm():.2f}")
         elif line.lower().startswith(".ends"):
             for net in ("GN", "GP"):
-                added.append(f"Rfeed_{net} {net} {net}_feed {FEED_OHM}")
+                added.append(f"Rfeed_{net} {net} {net}_feed {FEED_OHM[net]}")
             lines.extend(added)
             lines.append(line)
         else:
@@ -66,15 +67,7 @@ def config_copy(text):
 
 
 def sparam(config, corner):
-    name = Path(config).stem
-    values = Path(f"build/signoff/{name}.sim.sparam/spec/values.csv")
-    values.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", str(config), "sparam", "--corner", corner],
-                            capture_output=True, text=True)
-    if result.returncode not in (0, 1) or not values.exists():
-        sys.exit(f"signoff sim {config} sparam at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    with values.open() as handle:
-        found = {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == corner}
+    found = sim_figures(config, "sparam", corner)
     missing = [row for row, _ in ROWS if row not in found]
     if missing:
         sys.exit(f"{config} at {corner}: no figure for {', '.join(missing)}")
@@ -95,7 +88,7 @@ def main():
         plain, added = sparam(CONFIG, corner), sparam(copy, corner)
         lines.append(f"| {corner} | " + " | ".join(f"{plain[row]:.2f} | {added[row]:.2f}" for row, _ in ROWS) + " |")
 
-    device = finger_ohm() / 64 + FEED_OHM
+    m1, m3 = (finger_ohm() / 64 + FEED_OHM[net] for net in ("GN", "GP"))
     text = [
         "# Gate resistance of M1 and M3",
         "",
@@ -105,16 +98,14 @@ def main():
         "",
         f"Each finger (4 um by 0.15 um) is contacted at both ends: {POLY_OHM_SQ} ohm/sq of poly over 26.7",
         f"squares, a twelfth of it when fed from both ends, plus two licons of {LICON_OHM} ohm in parallel,",
-        f"{finger_ohm():.1f} ohm a finger. The bars and vias that feed the 64 fingers add {FEED_OHM} ohm,",
-        f"so each device sees {device:.2f} ohm. These are the kit's high-corner figures, used at every",
-        "corner, so the run is pessimistic away from the high-resistance corners.",
+        f"{finger_ohm():.1f} ohm a finger. The bars, metal4 and vias that feed the 64 fingers add",
+        f"{FEED_OHM['GN']} ohm on M1 and {FEED_OHM['GP']} ohm on M3, so M1 sees {m1:.2f} ohm and M3 {m3:.2f} ohm.",
+        "These are the kit's high-corner figures, used at every corner, so the run is pessimistic away",
+        "from the high-resistance corners.",
         "",
         *lines,
-        "",
     ]
-    OUTPUT.write_text("\n".join(text))
-    print("\n".join(text))
-    return 0
+    return write(OUTPUT, text)
 
 
 if __name__ == "__main__":

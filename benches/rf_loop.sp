@@ -16,10 +16,10 @@ Vtian GN_FEEDBACK GN dc 0 ac {tian_v}
 Itian 0 GN dc 0 ac {tian_i}
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 lna_buffer
 Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
-Rstack_vdd VDD VDDS 0.45
-Rstack_vss VSSS 0 0.43
-Rreplica_vdd VDDS VDDR 2.2
-Rreplica_vss VSSR VSSS 2.2
+Rstack_vdd VDD VDDS 0.33
+Rstack_vss VSSS 0 0.33
+Rreplica_vdd VDDS VDDR 1.3
+Rreplica_vss VSSR VSSS 1.3
 Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 Cwire_gn GN 0 10f
 Cwire_out1 OUT1 0 20f

@@ -2,10 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand calculation against the
-specification and the locked limits, and a second reading of the plan followed. This table
-keeps every failing case that held, what was done about it, and the test or run that covers
-it. Rows R1 to R3 come from the second reading. Figures quoted as measured come from the
-schematic leaves with estimated wire loads.
+specification and the locked limits, and a second reading of the plan followed. The first cut
+was then reviewed once it stood, from its netlists, benches and CI figures and from short runs of
+the reviewer's own. This table keeps every failing case that held, what was done about it, and
+the test or run that covers it. Rows R1 to R3 come from the second reading, and rows 9 to 15 from
+the review of the first cut. Figures in rows 1 to 8 and R1 to R3 come from the schematic leaves
+with estimated wire loads, and figures in rows 9 to 15 from the four drawn leaves extracted,
+unless a row says otherwise.
+
+The repairs of rows 9 to 15 changed sizes, finger geometry and capacitor arrays, and no block,
+stage or bias scheme, so the architecture is the one that the plan's review read and no new
+review of it was made.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +109,78 @@ schematic leaves with estimated wire loads.
        small-signal gain with the same offset, within about 0.3 dB, and hold the transistors'
        own compression to 1 dB. The model is not built yet.
      - The model's own row (pending).
+   * - 9
+     - The noise figure missed at the hot corners: 5.33 dB at ss_hot and 5.55 dB at ff_hot, at
+       4.9 GHz. M1 and M3 made half the added noise and the buffer's sink and follower a quarter,
+       and raising SF1's current could not close it.
+     - critical
+     - M3 is 64 fingers of 4 um (256 um, from 400 um), so its gate capacitance falls faster than
+       its gm. Both follower sinks and their reference are 1 um long, which halves their gm per
+       milliampere. CF is 40 fF, Cn and Cp are 2 pF each, and the drawn input stage keeps the
+       gate nets' capacitance low. The schematic gives 4.37 dB at ff_hot and the extracted
+       leaves 4.75 dB (3.80 dB at tt, which meets the stretch row).
+     - Row nf at every corner, ff_hot included. Notes ``input-noise-hot-corners.md`` and
+       ``input-gate-bar-capacitance.md``.
+   * - 10
+     - ff at 1.71 V and 85 C with high resistors was worse than every corner that CI ran (NF
+       5.55 dB, least S21 9.10 dB, S11 -9.79 dB).
+     - major
+     - The crossing is the locked corner ff_hot, in CI. The other crossings (ss -40 C with low
+       resistors, ff 85 C with nominal ones, sf and fs at -40 C and 85 C, ff -40 C at 1.89 V with
+       high resistors) were run once with the sparam, function and startup benches, on the
+       schematic before drawing and again on the extracted leaves. Neither run missed a row.
+     - Every row at ff_hot. ``make crossings`` and its table in ``doc/crossings.md``.
+   * - 11
+     - Gate resistance is invisible to sign-off (rgatemod = 0, capacitance-only extraction).
+       M1 and M3 contacted at one end had about 9 ohm, which cost 0.39 dB of NF at ss_hot.
+     - major
+     - Every finger of M1, M2 and M3 is 4 um long and contacted at both ends, through merged
+       gate bars (the generator alone contacts short gates at one end). By hand from the kit's
+       high-corner poly and licon figures, each device has 4.1 ohm, bars included (2.8 ohm
+       typical). A sparam run of the schematic at ff_hot with 3.8 ohm in series with each gate
+       gave 4.56 dB before drawing; the same estimate on the extracted lna_input, one resistor a
+       finger, is recorded at every corner.
+     - ``make gate-resistance`` and ``doc/gate-resistance.md``. Note ``layout-gate-contacts.md``.
+   * - 12
+     - OUT1's capacitance budget was nearly spent: 50 fF more dropped least S21 at ss_cold from
+       9.35 to 8.76 dB.
+     - major
+     - The narrower M3 and the smaller CF bought back the band top. Before drawing, a run with
+       60 fF more on OUT1 and 17 fF from OUT1 to GP gave a least S21 of 10.13 dB (ss_cold). OUT1's
+       drain buses run on metal3 away from the gate bars, its columns keep metal only under their
+       bus, and the drawn stage puts 37 fF of wiring on OUT1. The extracted least S21 is 10.51 dB.
+       With the estimated resistance of the trimmed drain columns added by hand, lna_input's own
+       row reads 13.95 dB at ss_hot against the 14.07 dB that sign-off sees.
+     - Row s21 on the extracted leaves at every corner. lna_input's row stack_gain, and the
+       planted layout fault ``tests/faults/out1_detour.patch`` that it catches.
+   * - 13
+     - The replica copies the stack only if both see the same rails: OUT1 moves 15 mV per mV
+       between the leaves' VSS, and the leaves are extracted apart.
+     - major
+     - The replica's rails tie to the stack's own ports, one point each, and the bias diode M1D
+       sits among M1's fingers on M1's own VSS strap. lna_core carries the estimated rail
+       resistances (0.33 ohm for the stack, 1.3 ohm for the replica), and the replica's source
+       and drain columns are drawn by the same procedure as the stack's, so that the per-finger
+       contact and li resistance matches too. At ss_cold the 3-sigma stack offset is 127.1 mV with
+       the rails and 132.8 mV without them.
+     - Row stack_offset_ss_cold, run with the rail resistances in lna_core.
+   * - 14
+     - The kit's generator draws a MIM of at most 30 um a side, so 45 um and 31.5 um capacitors
+       could not be drawn as one device.
+     - minor
+     - Every large MIM is an array of 1 pF units (22.5 um) in the schematic and the layout: Cn
+       and Cp two each, Cbn and Ccas four each, Cs and Cfb two each. Bottom plates sit on IN (Cn,
+       Cp), OUT1 (Cs, Cb), GN (Cfb), SOURCE (CF) and VSS (Cbn, Ccas). Magic counts each MIM's top
+       plate over its bottom plate a second time, about 4 % of every capacitor, which moves no
+       row by more than 0.02 dB.
+     - LVS of each drawn leaf. Note ``layout-mim-double-count.md``.
+   * - 15
+     - SF2's body on its source needs an isolated p-well, whose junctions hang on RFOUT and VDD
+       and were not in the schematic.
+     - minor
+     - SF2 sits in a p-well inside deep n-well, with p-well ties on RFOUT and the n-well ring on
+       VDD. The extracted netlist keeps only an area term of that junction (15.8 fF from RFOUT to
+       VDD), so lna_core adds the kit's diode sky130_fd_pr__model__parasitic__diode_pw2dn with
+       the drawn area (131.8 um2) and perimeter (47.36 um), about 48 fF at tt's bias. The area
+       term is then counted twice, which errs on the safe side.
+     - Row s21 and the printed S22 on the extracted buffer. lna_buffer's row buffer_gain.

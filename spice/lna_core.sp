@@ -14,10 +14,10 @@ Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
 * are estimated here: the stack's from its ports to M1's and M3's sources, lumped over the row,
 * and the replica's through its own straps and vias plus 20 um of metal4 from its tie point,
 * which is the stack's own port.
-Rstack_vdd VDD VDDS 0.45
-Rstack_vss VSSS VSS 0.43
-Rreplica_vdd VDDS VDDR 2.2
-Rreplica_vss VSSR VSSS 2.2
+Rstack_vdd VDD VDDS 0.33
+Rstack_vss VSSS VSS 0.33
+Rreplica_vdd VDDS VDDR 1.3
+Rreplica_vss VSSR VSSS 1.3
 
 * SF2's isolated p-well on RFOUT against its deep n-well on VDD. Extraction keeps only an area
 * term of this junction (15.8 fF), so the kit's diode is added with the drawn area and perimeter.

@@ -1,0 +1,27 @@
+"""Shared by the scripts that make the records outside CI: one bench at one corner through
+`signoff sim`, its figures read from the run's own values.csv, and the record written out."""
+
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+
+def sim_figures(config, bench, corner):
+    """The figures of every row that the run judged at this corner, by row name."""
+    values = Path(f"build/signoff/{Path(config).stem}.sim.{bench}/spec/values.csv")
+    values.unlink(missing_ok=True)
+    # signoff sim exits 1 when a row is missed, which the record shows, and 2 when it can't run
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
+                            capture_output=True, text=True)
+    if result.returncode not in (0, 1) or not values.exists():
+        sys.exit(f"signoff sim {config} {bench} at {corner} failed:\n{result.stdout}\n{result.stderr}")
+    with values.open() as handle:
+        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == corner}
+
+
+def write(path, lines):
+    text = "\n".join(lines) + "\n"
+    Path(path).write_text(text)
+    print(text, end="")
+    return 0

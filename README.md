@@ -12,31 +12,49 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 
 ## Results
 
-Every figure below comes from the schematic leaves, simulated with junction areas and estimated wire loads in ngspice, in the run `signoff run signoff/lna.toml` that `.ci/run` makes (bench named in each row). None comes from an extracted layout or from the model yet. The worst corner is given where a row holds at every corner.
+The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics, as the plan has it. Every figure of the whole IP below comes from the run `signoff run signoff/lna.toml` that `.ci/run` makes, unless the row says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. None comes from the model yet. The worst corner is given where a row holds at every corner.
+
+The RF rows on both netlists. The schematic column is `signoff sim signoff/lna.toml sparam --schematic --corner C` at each corner, with the drawn leaves' schematics, which no longer carry estimated wire loads.
+
+| Row | Limit | Schematic | Extracted | Worst corner (extracted) | Bench |
+|---|---|---|---|---|---|
+| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 12.57 dB (ff_hot) | 10.51 dB | ss_cold | sparam |
+| S11, greatest over the band | at most -6 dB | -10.63 dB (ss_cold) | -7.62 dB | ss_cold | sparam |
+| Noise figure, greatest over the band | at most 5 dB | 4.15 dB (ff_hot) | 4.75 dB | ff_hot | sparam |
+| Rollett K, 0.1 to 10 GHz | above 1 | 6.63 (ss_cold) | 7.15 | ss_cold | sparam |
+| mu, 0.1 to 10 GHz | above 1 | 1.84 (ss_hot) | 1.44 | ss_cold | sparam |
+| Group-delay variation | within 50 ps | 2.35 ps (ss_hot) | 4.55 ps | ss_cold | sparam |
+| Noise figure, stretch | at most 4 dB at tt | 3.37 dB | 3.79 dB | tt | sparam |
+| S11, stretch | at most -10 dB at tt | -14.70 dB | -10.91 dB | tt | sparam |
+
+The estimated gate resistance of M1 and M3 (4.1 ohm each at the high corner), which the models and extraction leave out, raises the noise figure to 4.91 dB at ff_hot (`make gate-resistance`, `doc/gate-resistance.md`).
+
+The other rows, with the drawn leaves extracted:
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 9.35 dB | ss_cold | sparam | met |
-| S11, greatest over the band | at most -6 dB | -10.83 dB | ff_cold | sparam | met |
-| Noise figure, greatest over the band | at most 5 dB | 5.33 dB (4.43 at tt) | ss_hot | sparam | open |
-| Rollett K, 0.1 to 10 GHz | above 1 | 11.4 | ss_cold | sparam | met |
-| mu, 0.1 to 10 GHz | above 1 | 1.93 | ss_hot | sparam | met |
-| Group-delay variation | within 50 ps | 3.99 ps | ss_hot | sparam | met |
-| Supply power at tt | at most 30 mW | 26.35 mW | tt | startup | met |
+| Supply power at tt | at most 30 mW | 26.54 mW | tt | startup | met |
 | Input P1dB at 4 GHz | at least -22 dBm | not built | | model | open |
 | Model S21 against the transistors | within 1 dB | not built | | model | open |
-| Gain of a -30 dBm tone after power-up | at least 8 dB | 11.39 dB (12.36 at tt) | ss_cold | function | met |
-| Start-up after the supply ramp | within 10 us | 3.75 us | ss_hot | startup | met |
-| Replica loop phase margin | at least 45 deg | 63.4 deg | ss_hot | replica_loop | met |
-| RF loop phase margin, both crossings | at least 45 deg | 85.6 deg | ss_hot | rf_loop | met |
-| Bias current, sigma over mean, 30 samples | at most 5 % | 3.9 % | tt | mismatch | met |
-| Replica output less VDD/2, 3 sigma | within 50 mV | 14.2 mV | tt | mismatch | met |
-| OUT1 less VDD/2, 3 sigma | within 150 mV | 89.4 mV (120 mV at ss_cold) | tt | mismatch | met |
-| Noise figure, stretch | at most 4 dB at tt | 4.43 dB | tt | sparam | not met, gates nothing |
-| S11, stretch | at most -10 dB at tt | -11.54 dB | tt | sparam | met |
-| Least trim step (the project's own row) | at least 2 % | 6.22 % | tt | trim | met |
+| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.57 dB (14.19 at tt) | ff_hot | function | met |
+| Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | startup | met |
+| Replica loop phase margin | at least 45 deg | 65.5 deg | ss_hot | replica_loop | met |
+| RF loop phase margin, both crossings | at least 45 deg | 77.2 deg | ss_hot | rf_loop | met |
+| Bias current, sigma over mean, 30 samples | at most 5 % | 3.2 % | tt | mismatch | met |
+| Replica output less VDD/2, 3 sigma | within 50 mV | 7.8 mV | tt | mismatch | met |
+| OUT1 less VDD/2, 3 sigma | within 150 mV | 92.9 mV (127.1 mV at ss_cold) | tt | mismatch | met |
+| Least trim step (the project's own row) | at least 2 % | 6.22 % | ss_cold | trim | met |
 
-Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
+Each drawn leaf also has its own configuration of kind analog, which holds its DRC, LVS and extraction and one row on that leaf alone, and ends in SIGNOFF PASS:
+
+| Leaf | Row (the project's own) | Limit | Figure | Where |
+|---|---|---|---|---|
+| lna_input | stack gain from IN to OUT1 at 4.9 GHz into the followers' load | at least 14 dB | 14.07 dB | ss_hot |
+| lna_feedback | feedback transconductance at 4 GHz | at least 1.6 mS | 1.71 mS | ss_hot |
+| lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.16 dB | ff_hot |
+| lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
+
+The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`). Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -49,7 +67,7 @@ Open items, with their figures and reasons, are listed in `signoff/pending`, whi
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain.
+The project needs ngspice, xschem, Magic, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs its own DRC (KLayout and Magic), LVS (Magic and netgen) and extraction on the drawn leaves. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain.
 
 Set up, then run the S-parameters at tt:
 
@@ -64,18 +82,19 @@ Run the tests, every configuration in `signoff/` and print the open items (this 
 make check
 ```
 
-`make netlists` writes every leaf's netlist into `build/` with xschem, and `make sim BENCH=... CORNER=...` runs one bench at one corner.
+`make netlists` writes every leaf's netlist into `build/` with xschem, `make layout` draws the four leaves into `build/layout/` with Magic (no GDS is committed), and `make sim BENCH=... CORNER=...` runs one bench at one corner. Two records are made outside CI and committed with their generators: `make crossings` writes `doc/crossings.md`, and `make gate-resistance` writes `doc/gate-resistance.md`.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | the six leaf cells with their symbols. `lna_bias` and `lna_ota` are typed out by the scripts in `xschem/typeset/`, and a test holds them equal |
-| `spice/` | `lna_core` (the four leaves that will be drawn) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
-| `benches/` | the ngspice benches that signoff runs, and `benches/blocks/` with the block testbenches |
+| `spice/` | `lna_core` (the four drawn leaves, with the estimated rail resistances and the buffer's isolated-well junction) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
+| `layout/` | one Magic script for each drawn leaf, and `lib.tcl` with the drawing helpers they share |
+| `benches/` | the ngspice benches that signoff runs (whole IP, and one for each drawn leaf), the crossing and gate-resistance scripts, and `benches/blocks/` with the block testbenches |
 | `src/anthem_reuse/` | the raw-file reader and the S-parameter and loop-gain posts |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `signoff/` | the configurations (the whole IP, and each drawn leaf), the locked limits and the pending list |
+| `doc/` | the design review table, the crossing and gate-resistance records, and one note for each design failure met |
 
 ## CI time
 

@@ -6,14 +6,15 @@ hand to the extracted lna_input and runs the sparam bench at every corner.
 
 Each finger (4 um by 0.15 um) is contacted at both ends: 55.6 ohm/sq of poly over 26.7
 squares, a twelfth of it when fed from both ends, plus two licons of 243.28 ohm in parallel,
-245.2 ohm a finger. The bars and vias that feed the 64 fingers add 0.27 ohm,
-so each device sees 4.10 ohm. These are the kit's high-corner figures, used at every
-corner, so the run is pessimistic away from the high-resistance corners.
+245.2 ohm a finger. The bars, metal4 and vias that feed the 64 fingers add
+0.26 ohm on M1 and 0.24 ohm on M3, so M1 sees 4.09 ohm and M3 4.07 ohm.
+These are the kit's high-corner figures, used at every corner, so the run is pessimistic away
+from the high-resistance corners.
 
 | Corner | S21 min (dB), extracted | with gate resistance | S11 max (dB), extracted | with gate resistance | NF max (dB), extracted | with gate resistance |
 |---|---|---|---|---|---|---|
-| tt | 11.70 | 11.59 | -9.59 | -10.12 | 4.15 | 4.29 |
-| ss_cold | 9.54 | 9.40 | -6.91 | -7.35 | 3.95 | 4.08 |
-| ss_hot | 10.26 | 10.13 | -7.61 | -8.06 | 4.99 | 5.14 |
-| ff_cold | 12.98 | 12.91 | -13.45 | -14.16 | 3.31 | 3.45 |
-| ff_hot | 9.75 | 9.63 | -7.29 | -7.73 | 5.18 | 5.33 |
+| tt | 12.58 | 12.46 | -10.91 | -11.57 | 3.79 | 3.95 |
+| ss_cold | 10.53 | 10.38 | -7.61 | -8.14 | 3.56 | 3.70 |
+| ss_hot | 11.21 | 11.07 | -8.45 | -9.00 | 4.57 | 4.73 |
+| ff_cold | 13.69 | 13.61 | -16.79 | -17.95 | 3.03 | 3.18 |
+| ff_hot | 10.73 | 10.59 | -8.17 | -8.72 | 4.74 | 4.91 |

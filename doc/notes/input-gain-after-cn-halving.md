@@ -20,4 +20,4 @@ The row now gives 14.07 dB at ss_hot.
 
 The shorter drain columns add series resistance that the capacitance-only extraction does not see. From the kit's contact and diffusion values (600 ohm per p+ licon, 789 at the high corner, and 197 ohm/sq of p+) we estimate about 7 ohm at M3's drains (9 ohm at the high corner) and 1.4 ohm at M2's (2.1 ohm), lumped over each row. With these resistors added to the extracted netlist, ss_hot gives 13.95 dB, because the drain junctions now sit behind a resistance. Full-height drain columns with the same wiring give 13.75 dB on the same estimate, so the trim is a real gain.
 
-The drop across M3's drain resistance does move the operating point. At a fixed VBP, OUT1 falls by 42 mV more at ss_cold than with full-height columns. M3R and M2R in the replica need the same column trim, so that the replica sees the same drop.
+The drop across M3's drain resistance does move the operating point. At a fixed VBP, OUT1 falls by 42 mV more at ss_cold than with full-height columns. The replica's columns are therefore drawn by the same `column` calls as the stack's (the procedure moved to layout/lib.tcl), so that M3R and M2R see the same drop and the replica loop takes it out.

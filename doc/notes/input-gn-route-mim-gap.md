@@ -2,7 +2,7 @@
 
 ## What failed
 
-LVS of the first complete lna_input reported 13 nets in the layout against 12 in the schematic, with one end of Rbn on a net of its own and GN short of it.
+LVS of the first complete lna_input, which still had Cn and Cp as 2 x 2 arrays, reported 13 nets in the layout against 12 in the schematic, with one end of Rbn on a net of its own and GN short of it.
 
 ## Cause
 
