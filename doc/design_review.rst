@@ -118,7 +118,7 @@ review of it was made.
        its gm. Both follower sinks and their reference are 1 um long, which halves their gm per
        milliampere. CF is 40 fF, Cn and Cp are 2 pF each, and the drawn input stage keeps the
        gate nets' capacitance low. The schematic gives 4.37 dB at ff_hot and the extracted
-       leaves 4.75 dB (3.80 dB at tt, which meets the stretch row).
+       leaves 4.74 dB (3.79 dB at tt, which meets the stretch row).
      - Row nf at every corner, ff_hot included. Notes ``input-noise-hot-corners.md`` and
        ``input-gate-bar-capacitance.md``.
    * - 10
@@ -148,7 +148,7 @@ review of it was made.
      - The narrower M3 and the smaller CF bought back the band top. Before drawing, a run with
        60 fF more on OUT1 and 17 fF from OUT1 to GP gave a least S21 of 10.13 dB (ss_cold). OUT1's
        drain buses run on metal3 away from the gate bars, its columns keep metal only under their
-       bus, and the drawn stage puts 37 fF of wiring on OUT1. The extracted least S21 is 10.51 dB.
+       bus, and the drawn stage puts 37 fF of wiring on OUT1. The extracted least S21 is 10.53 dB.
        With the estimated resistance of the trimmed drain columns added by hand, lna_input's own
        row reads 13.95 dB at ss_hot against the 14.07 dB that sign-off sees.
      - Row s21 on the extracted leaves at every corner. lna_input's row stack_gain, and the

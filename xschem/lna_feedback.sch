@@ -39,9 +39,9 @@ C {sky130_fd_pr/res_high_po.sym} 680 0 0 0 {name=RF W=2.85 L=2.1 model=res_high_
 C {lab_pin.sym} 680 -30 0 1 {name=l40 lab=SOURCE}
 C {lab_pin.sym} 680 30 0 1 {name=l41 lab=FB}
 C {lab_pin.sym} 660 0 0 0 {name=l42 lab=VSS}
-T {400 ohm first cut
-about 122 ohm per um
-of L plus 115 ohm} 640 60 0 0 0.2 0.2 {}
+T {about 380 ohm at tt,
+114 ohm per um of L
+plus the 115 ohm heads} 640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CF model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l50 lab=FB}
 C {lab_pin.sym} 840 30 0 1 {name=l51 lab=SOURCE}

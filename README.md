@@ -18,12 +18,12 @@ The RF rows on both netlists. The schematic column is `signoff sim signoff/lna.t
 
 | Row | Limit | Schematic | Extracted | Worst corner (extracted) | Bench |
 |---|---|---|---|---|---|
-| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 12.57 dB (ff_hot) | 10.51 dB | ss_cold | sparam |
-| S11, greatest over the band | at most -6 dB | -10.63 dB (ss_cold) | -7.62 dB | ss_cold | sparam |
-| Noise figure, greatest over the band | at most 5 dB | 4.15 dB (ff_hot) | 4.75 dB | ff_hot | sparam |
+| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 12.57 dB (ff_hot) | 10.53 dB | ss_cold | sparam |
+| S11, greatest over the band | at most -6 dB | -10.63 dB (ss_cold) | -7.61 dB | ss_cold | sparam |
+| Noise figure, greatest over the band | at most 5 dB | 4.15 dB (ff_hot) | 4.74 dB | ff_hot | sparam |
 | Rollett K, 0.1 to 10 GHz | above 1 | 6.63 (ss_cold) | 7.15 | ss_cold | sparam |
 | mu, 0.1 to 10 GHz | above 1 | 1.84 (ss_hot) | 1.44 | ss_cold | sparam |
-| Group-delay variation | within 50 ps | 2.35 ps (ss_hot) | 4.55 ps | ss_cold | sparam |
+| Group-delay variation | within 50 ps | 2.35 ps (ss_hot) | 4.54 ps | ss_cold | sparam |
 | Noise figure, stretch | at most 4 dB at tt | 3.37 dB | 3.79 dB | tt | sparam |
 | S11, stretch | at most -10 dB at tt | -14.70 dB | -10.91 dB | tt | sparam |
 
@@ -33,16 +33,16 @@ The other rows, with the drawn leaves extracted:
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Supply power at tt | at most 30 mW | 26.54 mW | tt | startup | met |
+| Supply power at tt | at most 30 mW | 26.56 mW | tt | startup | met |
 | Input P1dB at 4 GHz | at least -22 dBm | not built | | model | open |
 | Model S21 against the transistors | within 1 dB | not built | | model | open |
-| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.57 dB (14.19 at tt) | ff_hot | function | met |
+| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | function | met |
 | Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | startup | met |
 | Replica loop phase margin | at least 45 deg | 65.5 deg | ss_hot | replica_loop | met |
 | RF loop phase margin, both crossings | at least 45 deg | 77.2 deg | ss_hot | rf_loop | met |
 | Bias current, sigma over mean, 30 samples | at most 5 % | 3.2 % | tt | mismatch | met |
 | Replica output less VDD/2, 3 sigma | within 50 mV | 7.8 mV | tt | mismatch | met |
-| OUT1 less VDD/2, 3 sigma | within 150 mV | 92.9 mV (127.1 mV at ss_cold) | tt | mismatch | met |
+| OUT1 less VDD/2, 3 sigma | within 150 mV | 96.4 mV (127.1 mV at ss_cold) | tt | mismatch | met |
 | Least trim step (the project's own row) | at least 2 % | 6.22 % | ss_cold | trim | met |
 
 Each drawn leaf also has its own configuration of kind analog, which holds its DRC, LVS and extraction and one row on that leaf alone, and ends in SIGNOFF PASS:
@@ -98,4 +98,4 @@ make check
 
 ## CI time
 
-The whole of `.ci/run` took 44 s on 8 cores (2 min 15 s of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about four times as long.
+The whole of `.ci/run` took 226 s on 8 cores (17 minutes of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about four times as long. Most of the time goes to the whole IP's configuration (about 2.5 minutes), whose extracted leaves make every transient several times dearer than the schematics did, and to its two planted faults.
