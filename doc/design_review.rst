@@ -119,8 +119,8 @@ review of it was made.
        milliampere. CF is 40 fF, Cn and Cp are 2 pF each, and the drawn input stage keeps the
        gate nets' capacitance low. The schematic gives 4.37 dB at ff_hot and the extracted
        leaves 4.74 dB (3.79 dB at tt, which meets the stretch row).
-     - Row nf at every corner, ff_hot included. Notes ``input-noise-hot-corners.md`` and
-       ``input-gate-bar-capacitance.md``.
+     - Row nf at every corner, ff_hot included. The notes "Noise figure over 5 dB at the hot
+       corners" and "Gate-net capacitance held up by the gate bars".
    * - 10
      - ff at 1.71 V and 85 C with high resistors was worse than every corner that CI ran (NF
        5.55 dB, least S21 9.10 dB, S11 -9.79 dB).
@@ -129,7 +129,8 @@ review of it was made.
        resistors, ff 85 C with nominal ones, sf and fs at -40 C and 85 C, ff -40 C at 1.89 V with
        high resistors) were run once with the sparam, function and startup benches, on the
        schematic before drawing and again on the extracted leaves. Neither run missed a row.
-     - Every row at ff_hot. ``make crossings`` and its table in ``doc/crossings.md``.
+     - Every row at ff_hot. ``make crossings`` and its record, "Crossings of the
+       specification's ranges".
    * - 11
      - Gate resistance is invisible to sign-off (rgatemod = 0, capacitance-only extraction).
        M1 and M3 contacted at one end had about 9 ohm, which cost 0.39 dB of NF at ss_hot.
@@ -140,7 +141,8 @@ review of it was made.
        typical). A sparam run of the schematic at ff_hot with 3.8 ohm in series with each gate
        gave 4.56 dB before drawing; the same estimate on the extracted lna_input, one resistor a
        finger, is recorded at every corner.
-     - ``make gate-resistance`` and ``doc/gate-resistance.md``. Note ``layout-gate-contacts.md``.
+     - ``make gate-resistance`` and its record, "Gate resistance of M1 and M3". The note
+       "Short gates contacted at one end".
    * - 12
      - OUT1's capacitance budget was nearly spent: 50 fF more dropped least S21 at ss_cold from
        9.35 to 8.76 dB.
@@ -173,7 +175,7 @@ review of it was made.
        Cp), OUT1 (Cs, Cb), GN (Cfb), SOURCE (CF) and VSS (Cbn, Ccas). Magic counts each MIM's top
        plate over its bottom plate a second time, about 4 % of every capacitor, which moves no
        row by more than 0.02 dB.
-     - LVS of each drawn leaf. Note ``layout-mim-double-count.md``.
+     - LVS of each drawn leaf. The note "Every MIM counted twice in extraction".
    * - 15
      - SF2's body on its source needs an isolated p-well, whose junctions hang on RFOUT and VDD
        and were not in the schematic.

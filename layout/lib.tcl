@@ -135,10 +135,7 @@ proc gate {d xg} {
     rect metal3 [expr {$xg - 0.2}] [dict get $d ybot] [expr {$xg + 0.2}] [dict get $d ytop]
 }
 
-# Source and drain columns as the stack and its replica draw them, so that both see the same
-# contact and li resistance in every finger.
-
-# geometry helpers of this cell
+# erase, as rect paints
 proc erasebox {layer x1 y1 x2 y2} {
     set o $::off
     box [expr {$x1 + $o}]um [expr {$y1 + $o}]um [expr {$x2 + $o}]um [expr {$y2 + $o}]um
@@ -169,6 +166,8 @@ proc span {from to {step 1}} {
     return $r
 }
 
+# Source and drain columns as the stack and its replica draw them, so that both see the same
+# contact and li resistance in every finger.
 # Keeps li and the diffusion contacts of the source/drain column at x only from la to lb, and
 # metal1 and mcons only from ya to yb (relative to the row centre yc). Li or metal1 beside a gate
 # bar, a gate finger or a column of another net is capacitance on both nets. A drain column can
