@@ -62,8 +62,9 @@ def main():
     for corner, row in table.items():
         cells = []
         for name, _ in COLUMNS:
-            cells.append(f"{row[name]:.3g}" + ("" if verdict(name, row[name]) else " (missed)"))
-            if not verdict(name, row[name]):
+            met = verdict(name, row[name])
+            cells.append(f"{row[name]:.3g}" + ("" if met else " (missed)"))
+            if not met:
                 misses.append(f"{name} at {corner}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     leaves = drawn()

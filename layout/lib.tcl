@@ -20,12 +20,13 @@ proc cut {layer x y {w 0.32} {h {}}} {
     rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
-# vias from metal1 up to metal N at (x, y), each on metal pads that enclose it on every side
+# vias from metal BOTTOM (metal1 unless given) up to metal TOP at (x, y), each on metal pads
+# that enclose it on every side
 array set viaName {2 via1 3 via2 4 via3 5 via4}
 array set viaSize {2 {0.26 0.26} 3 {0.32 0.32} 4 {0.40 0.40} 5 {1.30 1.30}}
-proc stack {x y top} {
+proc stack {x y top {bottom 1}} {
     global viaName viaSize
-    for {set m 2} {$m <= $top} {incr m} {
+    for {set m [expr {$bottom + 1}]} {$m <= $top} {incr m} {
         lassign $viaSize($m) w h
         # metal1 stays 0.32 high, so that a via fits on a gate bar
         set ph [expr {$m == 2 ? 0.32 : $h + 0.2}]
@@ -114,17 +115,6 @@ proc mos {type x y w l nf {guard 1}} {
     set ringx [expr {(($nf - 1) * $pitch + $fw) / 2.0 + 0.425}]
     return [dict create cols $moved ytop [expr {[lindex $bars 0] + $y}] \
                 ybot [expr {[lindex $bars 1] + $y}] pitch $pitch ringx $ringx]
-}
-
-# drain and source straps on metal2 across a device, vias on alternate columns
-proc straps {d ydrain ysource x1 x2} {
-    set cols [dict get $d cols]
-    foreach {yy parity} [list $ydrain 0 $ysource 1] {
-        rect metal2 $x1 [expr {$yy - 0.25}] $x2 [expr {$yy + 0.25}]
-        for {set i $parity} {$i < [llength $cols]} {incr i 2} {
-            colvia [lindex $cols $i] $yy
-        }
-    }
 }
 
 # both gate bars up to metal3 at xg, joined on metal3
@@ -219,8 +209,14 @@ proc finish {cell} {
 }
 
 # Any other device from the kit's generators (MIM caps, poly resistors), drawn at the origin
-# and moved to (x, y). Returns the device's bounding box after the move, in microns.
+# and moved to (x, y). With -turn CMD first (sideways, or clockwise 90), the device is turned
+# about its own centre before the move. Returns its bounding box after the move, in microns.
 proc place {device x y args} {
+    set turn {}
+    if {[lindex $args 0] eq "-turn"} {
+        set turn [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     box 0 0 0 0
     set p [dict merge [sky130::${device}_defaults] $args]
     sky130::${device}_draw $p
@@ -229,6 +225,13 @@ proc place {device x y args} {
     box -${r}um -${r}um ${r}um ${r}um
     select clear
     select area
+    if {$turn ne {}} {
+        lassign [select bbox] x1 y1 x2 y2
+        {*}$turn
+        lassign [select bbox] u1 v1 u2 v2
+        move e [expr {round((($x1 + $x2) - ($u1 + $u2)) / 2.0)}]i
+        move n [expr {round((($y1 + $y2) - ($v1 + $v2)) / 2.0)}]i
+    }
     set s [cif scale out]
     set b [select bbox]
     move e [expr {$x + $::off}]um

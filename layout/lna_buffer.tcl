@@ -3,7 +3,7 @@ file delete -force lna_buffer.mag
 load lna_buffer -force
 
 # via1 along a source or drain column, from y1 to y2
-proc column {x y1 y2} {
+proc columnvia {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.06}] [expr {$x + 0.15}] [expr {$y2 + 0.06}]
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
@@ -40,7 +40,7 @@ stack $h3 13.5 2
 set cols [dict get $sf cols]
 for {set i 0} {$i < [llength $cols]} {incr i} {
     set x [lindex $cols $i]
-    if {$i % 2} {column $x 30.5 32.1} else {column $x 27.9 29.5}
+    if {$i % 2} {columnvia $x 30.5 32.1} else {columnvia $x 27.9 29.5}
 }
 rect metal2 -6.6 30.4 12.5 32.2
 rect metal2 -12.5 27.8 6.1 29.6
@@ -52,12 +52,12 @@ rect metal3 -12.5 27.8 6.1 29.6
 rect via2 -12.4 27.9 5.9 29.5
 
 # SF2 p-well ties on RFOUT
-column -6.33 30.5 32.1
-column 6.33 30.5 32.1
+columnvia -6.33 30.5 32.1
+columnvia 6.33 30.5 32.1
 
 # n-well ring on VDD
 cut mcon -8.43 28.7 0.17 1.6
-column -8.43 27.9 29.5
+columnvia -8.43 27.9 29.5
 
 # GATE: SF2 gate bars, down to the MIM top plate and across to RG
 foreach xg {-3 3} {

@@ -2,26 +2,6 @@ source [file join [file dirname [info script]] lib.tcl]
 file delete -force lna_feedback.mag
 load lna_feedback -force
 
-# A kit device drawn at the origin, then flipped (sideways) or turned (clockwise 90) about its
-# centre before it is moved to (x, y), so that its bottom plate or its ends face the wiring
-proc oriented {device x y turn args} {
-    box 0 0 0 0
-    set p [dict merge [sky130::${device}_defaults] $args]
-    sky130::${device}_draw $p
-    property FIXED_BBOX {}
-    box -500um -500um 500um 500um
-    select clear
-    select area
-    lassign [select bbox] x1 y1 x2 y2
-    {*}$turn
-    lassign [select bbox] u1 v1 u2 v2
-    move e [expr {round((($x1 + $x2) - ($u1 + $u2)) / 2.0)}]i
-    move n [expr {round((($y1 + $y2) - ($v1 + $v2)) / 2.0)}]i
-    move e [expr {$x + $::off}]um
-    move n [expr {$y + $::off}]um
-    select clear
-}
-
 # via2 alone, on metal2 and metal3 pads
 proc via2 {x y} {
     cut metal2 $x $y 0.52
@@ -36,7 +16,7 @@ proc endcontact {x y1 y2} {
 }
 
 # coupling and feedback capacitors, bottom plates on OUT1 and GN at the outer edges
-oriented sky130_fd_pr__cap_mim_m3_1 12.5 24.5 sideways w 22.5 l 22.5 nx 1 ny 2
+place sky130_fd_pr__cap_mim_m3_1 12.5 24.5 -turn sideways w 22.5 l 22.5 nx 1 ny 2
 place sky130_fd_pr__cap_mim_m3_1 68.5 24.5 w 22.5 l 22.5 nx 1 ny 2
 
 # Gate resistor in eleven segments, which Magic extracts as 11 l - 2.86 um (299.97 um). Keep l
@@ -45,8 +25,8 @@ place sky130_fd_pr__res_high_po_0p35 32.5 30.0 l 27.53 nx 11 snake 1 viagl 80 vi
 
 # follower, CF and RF on its source side
 set msf [mos nfet 43.0 41.5 5 0.15 12]
-oriented sky130_fd_pr__cap_mim_m3_1 51.5 43.0 sideways w 4.5 l 4.5
-oriented sky130_fd_pr__res_high_po_2p85 51.5 37.6 {clockwise 90} l 2.1 viagl 80 viagr 80
+place sky130_fd_pr__cap_mim_m3_1 51.5 43.0 -turn sideways w 4.5 l 4.5
+place sky130_fd_pr__res_high_po_2p85 51.5 37.6 -turn {clockwise 90} l 2.1 viagl 80 viagr 80
 
 # sink, five rows of twelve fingers
 set rows {33.0 28.6 24.2 19.8 15.4}

@@ -2,18 +2,6 @@ source [file join [file dirname [info script]] lib.tcl]
 file delete -force lna_input.mag
 load lna_input -force
 
-# vias from metal LO up to metal HI at (x, y), with the pads that stack draws
-proc vias {x y lo hi} {
-    global viaName viaSize
-    for {set m [expr {$lo + 1}]} {$m <= $hi} {incr m} {
-        lassign $viaSize($m) w h
-        set ph [expr {$m == 2 ? 0.32 : $h + 0.2}]
-        cut metal[expr {$m - 1}] $x $y [expr {$w + 0.2}] $ph
-        cut metal$m $x $y [expr {$w + 0.2}] $ph
-        cut $viaName($m) $x $y $w $h
-    }
-}
-
 # Splits the merged gate bars between finger k and finger k + 1. Adjacent heads at this pitch
 # are too close for separate li pieces, so finger e (k or k + 1, always on the stack side) loses
 # its contact and takes its gate through the poly bar from its neighbour.
@@ -202,19 +190,19 @@ rect metal3 16.4 [expr {$y2 + 0.48}] 19.5 [expr {$y2 + 0.82}]
 # M1D carries DC only, so its bottom bar takes its gate through the two fingers.
 colvia 0 0.35
 rect metal2 -1.16 0.08 0.2 0.62
-vias -0.8 0.35 2 3
+stack -0.8 0.35 3 2
 rect metal3 -1.0 0.09 -0.6 [expr {$y2 - 0.35}]
-vias -0.9 [expr {$y2 - 0.35}] 2 3
+stack -0.9 [expr {$y2 - 0.35}] 3 2
 foreach i {0 2} {colvia [column_x $m2d $i] [expr {$y2 - 0.35}]}
 rect metal2 -1.16 [expr {$y2 - 0.62}] 0.63 [expr {$y2 - 0.08}]
 colvia 0 [expr {$y2 + 0.35}]
-vias 0 [expr {$y2 + 0.35}] 2 4
+stack 0 [expr {$y2 + 0.35}] 4 2
 stack 0 [dict get $m1 ytop] 4
 rect metal4 -0.3 2.0 0.3 [expr {$y2 + 0.65}]
 rect metal4 -19.3 4.32 0.3 4.82
-vias -19.0 4.57 3 4
+stack -19.0 4.57 4 3
 rect metal3 -19.15 -2.2 -18.85 4.57
-vias -19.0 -2.2 2 3
+stack -19.0 -2.2 3 2
 rect metal2 -32.9 -2.4 -19.0 -2.0
 
 # GN: the bottom bar straight onto Cn's plates, the top bar from both row ends. The top bar has
@@ -252,7 +240,7 @@ set yt [dict get $m2a ytop]
 rect metal2 -19.5 [expr {$yb - 0.18}] 17.1 [expr {$yb + 0.18}]
 rect metal2 -19.5 [expr {$yt - 0.18}] 17.1 [expr {$yt + 0.18}]
 rect metal2 -19.5 [expr {$yb - 0.18}] -19.1 [expr {$yt + 0.18}]
-vias -19.3 7.3 2 4
+stack -19.3 7.3 4 2
 
 # GP: the top bar straight onto Cp's plates, the bottom bar from both row ends
 foreach i [span 1 63 2] {
@@ -286,7 +274,7 @@ mim $cxb -30.1
 plates $cxb -30.1 1 -4.7 -4.7
 rect metal4 -85.565 -5.7 -27.8 -4.7
 rect metal3 -37.5 -6.7 -36.04 6.7
-vias -36.8 -1.25 2 3
+stack -36.8 -1.25 3 2
 
 # Rret from IN down to VSS, right beside Cn
 place sky130_fd_pr__res_high_po_0p35 -25.1 -31.0 l 46
