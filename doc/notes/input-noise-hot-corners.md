@@ -12,4 +12,4 @@ A noise breakdown at ff_hot and 4.9 GHz (ngspice `.noise` with one summary point
 
 M3 went down to 64 fingers of 4 um (256 um), with the replica at 8 of the same fingers. A narrower M3 at the same current has a lower gm/Id, but its gate capacitance falls faster than its gm, so the band-top noise drops. Both follower sinks and their reference went to L = 1 um, which halves their gm per milliampere and so their noise, with RFOUT keeping about 0.28 V above the sink's Vdsat at ff_hot. CF went from 100 fF to 40 fF, which the smaller input capacitance allowed: it gives back the S21 that the band top lost.
 
-The schematic then gave at most 4.37 dB (ff_hot). Narrower still was better for noise (4.21 dB at 192 um) but left 8 mV of margin on the stack offset at ss_cold (see the note "Stack offset near its limit with a narrow PMOS"). With Cn and Cp halved and the stage drawn to keep its gate nets light, the extracted leaves give 4.74 dB at ff_hot (see the note "Gate-net capacitance held up by the gate bars").
+The schematic then gave at most 4.37 dB (ff_hot). Narrower still was better for noise (4.21 dB at 192 um) but left 8 mV of margin on the stack offset at ss_cold (see the note "Stack offset near its limit with a narrow PMOS"). The first drawing of lna_input missed again on the extracted leaves, 5.18 dB at ff_hot, because its gate nets carried about 160 fF of wiring and the bottom plates of 4 pF Cn and Cp put 80 fF on IN. With Cn and Cp halved and the stage redrawn to keep its gate nets light, the extracted leaves give 4.74 dB at ff_hot (see the note "Gate-net capacitance held up by the gate bars").
