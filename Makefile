@@ -8,7 +8,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists layout test sim signoff check crossings gate-resistance clean
+.PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep clean touchstone plots leaf-views
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -54,5 +54,32 @@ crossings: netlists layout
 gate-resistance: netlists layout
 	python3 benches/gate_resistance.py
 
+# once, outside CI: the whole IP's input-power sweep at tt and ss_cold, into doc/power-sweep.md
+power-sweep: netlists layout
+	python3 benches/power_sweep.py
+
 clean:
 	rm -rf build
+
+# datasheet material, outside CI: the sparam bench at each corner as Touchstone, the plots, the leaf views
+SPEC_CORNERS = $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("signoff/lna.limits.toml", "rb"))["corner"]))')
+SPARAM_RUNS := build/signoff/lna.sim.sparam/spec/sparam
+
+# signoff sim empties its folder on every run, so each corner's file is copied before the next
+touchstone: netlists layout
+	rm -rf build/touchstone
+	@mkdir -p build/touchstone
+	@corners="$(SPEC_CORNERS)"; [ -n "$$corners" ] || { echo "touchstone: no corners in signoff/lna.limits.toml"; exit 1; }; \
+	for corner in $$corners; do \
+		signoff sim $(CONFIG) sparam --corner $$corner || { echo "touchstone: the sparam bench failed at $$corner"; exit 1; }; \
+		[ -s $(SPARAM_RUNS)/$$corner/sparam.s2p ] || { echo "touchstone: the sparam bench wrote no sparam.s2p at $$corner"; exit 1; }; \
+		cp $(SPARAM_RUNS)/$$corner/sparam.s2p build/touchstone/lna_$$corner.s2p && echo "build/touchstone/lna_$$corner.s2p"; \
+	done
+
+# compression at tt and at ss_cold, where the model's 1 dB point is lowest
+plots:
+	python3 scripts/plots.py --compression-corner tt --compression-corner ss_cold
+
+leaf-views: layout
+	@[ -n "$(PYTHON_EXE)" ] || { echo "leaf-views: PYTHON_EXE must name a Python with KLayout's module"; exit 1; }
+	$(PYTHON_EXE) scripts/leaf_views.py

@@ -39,20 +39,25 @@ review of it was made.
        tt, and its block testbench at slow and cold with half the reference current still gave
        2.45 mA. The bias current is printed at every corner (134 uA at ss_cold against 221 uA
        at tt).
-     - Row ip1db (pending, the model is not built). Startup bench's ibias_ua at every corner.
+     - Row ip1db at every corner (the model's 1 dB point is lowest at ss_cold, -20.1 dBm).
+       Startup bench's ibias_ua at every corner. Planted fault ``tests/faults/sink_ratio.patch``
+       (both follower sinks at half their ratio), which ip1db catches at ss_cold.
    * - 3
      - A compression model from third-order coefficients reads 2 to 6.5 dB optimistic on the
        hard clips of this design and never sees the stack's edge.
      - major
-     - The model will cascade block large-signal curves at 4 GHz. Not built yet.
-     - Row ip1db and the model's own transistor row, both pending.
+     - The model cascades the block curves at 4 GHz: the stack with its feedback from a short
+       transient of the whole IP at eight levels with OUT1 read, loaded by the buffer, and the
+       buffer alone, driven at OUT1 from the stack's own output impedance. No polynomial is fitted.
+     - Row ip1db. Rows model_compression and transistor_compression.
    * - 4
      - With 0.305 V below OUT1 at ss_cold and 1.71 V, a sample 150 mV low leaves too little
        room for the swing at -22 dBm, so the stack set compression.
      - major
      - VCAS is set by a copy of M2 over a resistor whose drop tracks Vdsat, which puts M1's
        drain at 0.21 V at tt, 66 mV above its Vdsat. The stack offset is 89 mV over 3 sigma at tt.
-     - Rows stack_offset and ip1db (pending). The crossing runs (pending).
+     - Rows stack_offset and ip1db, the model shifting OUT1 to both ends of each corner's
+       3-sigma window. The crossing runs (``doc/crossings.md``).
    * - 5
      - 82 runs of about a minute each would take 82 minutes on two cores, and a tone from
        power-up holds the step near 10 ps for microseconds.
@@ -64,9 +69,9 @@ review of it was made.
      - The noise of RF was budgeted at 0.4 dB, but at match it adds about 0.19 to the noise
        factor, and SF1 adds about 0.1 more through RF.
      - minor
-     - Budget kept as noise-factor contributions. NF is 4.43 dB at tt and 5.33 dB at ss_hot at
-       the top of the band, so the row is still open, with SF1's current as the first lever.
-     - Rows nf (pending at ss_hot) and nf_stretch.
+     - Budget kept as noise-factor contributions. NF was then 4.43 dB at tt and 5.33 dB at ss_hot
+       at the top of the band. Row 9 closed it.
+     - Rows nf and nf_stretch.
    * - 7
      - The RF loop has two high-pass corners. At ss_cold its low crossing near 2.4 MHz had
        59 degrees and 3 dB of peaking, below the 0.1 GHz where K and mu are swept.
@@ -96,19 +101,22 @@ review of it was made.
        larger at ss_cold. Compression at ss_cold judged with the tt offset can pass while the
        stack clips.
      - major
-     - The mismatch bench is also run at ss_cold, where the 3-sigma stack offset is 120 mV
-       against 89 mV at tt (30 samples each). The model must use each corner's own offset.
-       The model is not built yet.
-     - The project's row stack_offset_ss_cold. The model (pending).
+     - The mismatch bench runs 30 samples at every corner. The model shifts OUT1 to both ends of
+       its own corner's window (mean less and plus 3 sigma, -111 and +127 mV at ss_cold on the
+       extracted leaves, -89 and +96 mV at tt), read from the project's rows model_offset_tt
+       to model_offset_ff_hot, which hold the mismatch run inside that window.
+     - Rows model_offset_tt, model_offset_ss_cold, model_offset_ss_hot, model_offset_ff_cold and
+       model_offset_ff_hot. Row ip1db.
    * - R3
      - The model's check against the transistors compared absolute gain at -22 dBm within
        1 dB, which passes when the small-signal error and the compression error cancel, even
        with the transistors past their 1 dB point.
      - major
-     - The check will compare compression, each side's gain at -22 dBm less its own
-       small-signal gain with the same offset, within about 0.3 dB, and hold the transistors'
-       own compression to 1 dB. The model is not built yet.
-     - The model's own row (pending).
+     - The check compares compression, each side's gain at -22 dBm less its own gain at
+       -40 dBm with the same OUT1 shift, within 0.3 dB at both ends of the window, and holds the
+       transistors' own compression to 1 dB. The largest difference is 0.05 dB (ss_cold), and
+       the transistors lose 0.61 dB there.
+     - Rows model_compression and transistor_compression at every corner.
    * - 9
      - The noise figure missed at the hot corners: 5.33 dB at ss_hot and 5.55 dB at ff_hot, at
        4.9 GHz. M1 and M3 made half the added noise and the buffer's sink and follower a quarter,
@@ -165,7 +173,7 @@ review of it was made.
        and drain columns are drawn by the same procedure as the stack's, so that the per-finger
        contact and li resistance matches too. At ss_cold the 3-sigma stack offset is 127.1 mV with
        the rails and 132.8 mV without them.
-     - Row stack_offset_ss_cold, run with the rail resistances in lna_core.
+     - Row model_offset_ss_cold, run with the rail resistances in lna_core.
    * - 14
      - The kit's generator draws a MIM of at most 30 um a side, so 45 um and 31.5 um capacitors
        could not be drawn as one device.

@@ -12,38 +12,28 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 
 ## Results
 
-The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics, as the plan has it. Every figure of the whole IP below comes from the run `signoff run signoff/lna.toml` that `.ci/run` makes, unless the row says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. None comes from the model yet. The worst corner is given where a row holds at every corner.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it has the design for a new user, the ports, the operating conditions, every row at every corner and the main curves. The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics. Every figure below comes from the run `signoff run signoff/lna.toml` that `.ci/run` makes, unless the row says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. The worst corner is given where a row holds at every corner.
 
-The RF rows on both netlists. The schematic column is `signoff sim signoff/lna.toml sparam --schematic --corner C` at each corner, with the drawn leaves' schematics, which no longer carry estimated wire loads.
-
-| Row | Limit | Schematic | Extracted | Worst corner (extracted) | Bench |
-|---|---|---|---|---|---|
-| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 12.57 dB (ff_hot) | 10.53 dB | ss_cold | sparam |
-| S11, greatest over the band | at most -6 dB | -10.63 dB (ss_cold) | -7.61 dB | ss_cold | sparam |
-| Noise figure, greatest over the band | at most 5 dB | 4.15 dB (ff_hot) | 4.74 dB | ff_hot | sparam |
-| Rollett K, 0.1 to 10 GHz | above 1 | 6.63 (ss_cold) | 7.15 | ss_cold | sparam |
-| mu, 0.1 to 10 GHz | above 1 | 1.84 (ss_hot) | 1.44 | ss_cold | sparam |
-| Group-delay variation | within 50 ps | 2.35 ps (ss_hot) | 4.54 ps | ss_cold | sparam |
-| Noise figure, stretch | at most 4 dB at tt | 3.37 dB | 3.79 dB | tt | sparam |
-| S11, stretch | at most -10 dB at tt | -14.70 dB | -10.91 dB | tt | sparam |
+| Row | Limit | Figure | Worst corner | From |
+|---|---|---|---|---|
+| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 10.53 dB | ss_cold | extracted |
+| S11, greatest over the band | at most -6 dB | -7.61 dB | ss_cold | extracted |
+| Noise figure, greatest over the band | at most 5 dB | 4.74 dB | ff_hot | extracted |
+| Rollett K and mu, 0.1 to 10 GHz | above 1 | 7.15 and 1.44 | ss_cold | extracted |
+| Group-delay variation | within 50 ps | 4.54 ps | ss_cold | extracted |
+| Supply power at tt | at most 30 mW | 26.56 mW | tt | extracted |
+| Input P1dB at 4 GHz | at least -22 dBm | -20.05 dBm | ss_cold | model |
+| Model S21 against the transistors at 4 GHz | within 1 dB | 0.07 dB | tt | model |
+| Model compression at -22 dBm against the transistors (the project's own row) | within 0.3 dB | 0.05 dB | ss_cold | model |
+| The transistors' own compression at -22 dBm (the project's own row) | at most 1 dB | 0.61 dB | ss_cold | extracted |
+| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | extracted |
+| Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | extracted |
+| Replica and RF loop phase margins | at least 45 deg | 65.5 and 77.1 deg | ss_hot | extracted |
+| OUT1 less VDD/2, 3 sigma of 30 samples | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
+| Noise figure, stretch | at most 4 dB at tt | 3.79 dB | tt | extracted |
+| S11, stretch | at most -10 dB at tt | -10.91 dB | tt | extracted |
 
 The estimated gate resistance of M1 and M3 (4.1 ohm each at the high corner), which the models and extraction leave out, raises the noise figure to 4.91 dB at ff_hot (`make gate-resistance`, `doc/gate-resistance.md`).
-
-The other rows, with the drawn leaves extracted:
-
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Supply power at tt | at most 30 mW | 26.56 mW | tt | startup | met |
-| Input P1dB at 4 GHz | at least -22 dBm | not built | | model | open |
-| Model S21 against the transistors | within 1 dB | not built | | model | open |
-| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | function | met |
-| Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | startup | met |
-| Replica loop phase margin | at least 45 deg | 65.5 deg | ss_hot | replica_loop | met |
-| RF loop phase margin, both crossings | at least 45 deg | 77.2 deg | ss_hot | rf_loop | met |
-| Bias current, sigma over mean, 30 samples | at most 5 % | 3.2 % | tt | mismatch | met |
-| Replica output less VDD/2, 3 sigma | within 50 mV | 7.8 mV | tt | mismatch | met |
-| OUT1 less VDD/2, 3 sigma | within 150 mV | 96.4 mV (127.1 mV at ss_cold) | tt | mismatch | met |
-| Least trim step (the project's own row) | at least 2 % | 6.22 % | ss_cold | trim | met |
 
 Each drawn leaf also has its own configuration of kind analog, which holds its DRC, LVS and extraction and one row on that leaf alone, and ends in SIGNOFF PASS:
 
@@ -54,7 +44,9 @@ Each drawn leaf also has its own configuration of kind analog, which holds its D
 | lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.16 dB | ff_hot |
 | lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
 
-The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`). Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
+Four planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), and the sink reference with four units instead of two (ip1db, from the model). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`).
+
+The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault.
 
 ## Ports
 
@@ -67,12 +59,12 @@ The crossings of the ranges that the locked corners leave out were run once outs
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs its own DRC (KLayout and Magic), LVS (Magic and netgen) and extraction on the drawn leaves. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain.
+The project needs ngspice, xschem, Magic, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs its own DRC (KLayout and Magic), LVS (Magic and netgen) and extraction on the drawn leaves. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain, and holds the model of gain, noise and compression. The datasheet's plots use matplotlib (PyPI), and the leaf images KLayout's Python module, which `PYTHON_EXE` names.
 
 Set up, then run the S-parameters at tt:
 
 ```
-python3 -m pip install ".[test]"
+python3 -m pip install ".[test,doc]"
 make sim BENCH=sparam CORNER=tt
 ```
 
@@ -82,7 +74,9 @@ Run the tests, every configuration in `signoff/` and print the open items (this 
 make check
 ```
 
-`make netlists` writes every leaf's netlist into `build/` with xschem, `make layout` draws the four leaves into `build/layout/` with Magic (no GDS is committed), and `make sim BENCH=... CORNER=...` runs one bench at one corner. Two records are made outside CI and committed with their generators: `make crossings` writes `doc/crossings.md`, and `make gate-resistance` writes `doc/gate-resistance.md`.
+`make netlists` writes every leaf's netlist into `build/` with xschem, `make layout` draws the four leaves into `build/layout/` with Magic (no GDS is committed), and `make sim BENCH=... CORNER=...` runs one bench at one corner. `make touchstone` writes the whole IP's S-parameters at each corner to `build/touchstone/lna_<corner>.s2p`.
+
+Records made outside CI are committed with their generators: `make crossings` writes `doc/crossings.md`, `make gate-resistance` writes `doc/gate-resistance.md`, and `make power-sweep` writes `doc/power-sweep.md`. The datasheet's plots come from a whole run of `signoff run signoff/lna.toml` by `make plots` and `make leaf-views` (into `doc/plots/`), and its results table by `python3 scripts/results.py`.
 
 ## Layout of the sources
 
@@ -91,10 +85,11 @@ make check
 | `xschem/` | the six leaf cells with their symbols. `lna_bias` and `lna_ota` are typed out by the scripts in `xschem/typeset/`, and a test holds them equal |
 | `spice/` | `lna_core` (the four drawn leaves, with the estimated rail resistances and the buffer's isolated-well junction) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
 | `layout/` | one Magic script for each drawn leaf, and `lib.tcl` with the drawing helpers they share |
-| `benches/` | the ngspice benches that signoff runs (whole IP, and one for each drawn leaf), the crossing and gate-resistance scripts, and `benches/blocks/` with the block testbenches |
-| `src/anthem_reuse/` | the raw-file reader and the S-parameter and loop-gain posts |
+| `benches/` | the ngspice benches that signoff runs (whole IP, and one for each drawn leaf), the crossing, gate-resistance and power-sweep scripts, and `benches/blocks/` with the block testbenches |
+| `src/anthem_reuse/` | the raw-file reader, the S-parameter and loop-gain posts, and the model (two-ports and noise, compression curves, the model bench and the power sweep) |
+| `scripts/` | the datasheet's plots, leaf images and results table |
 | `signoff/` | the configurations (the whole IP, and each drawn leaf), the locked limits and the pending list |
-| `doc/` | the design review table, the crossing and gate-resistance records, and one note for each design failure met |
+| `doc/` | the datasheet and its plots, the design review table, the crossing, gate-resistance and power-sweep records, and one note for each design failure met |
 
 ## CI time
 
