@@ -39,7 +39,7 @@ review of it was made.
        tt, and its block testbench at slow and cold with half the reference current still gave
        2.45 mA. The bias current is printed at every corner (134 uA at ss_cold against 221 uA
        at tt).
-     - Row ip1db at every corner (the model's 1 dB point is lowest at ss_cold, -20.1 dBm).
+     - Row ip1db at every corner (the model's 1 dB point is lowest at ss_cold, -20.0 dBm).
        Startup bench's ibias_ua at every corner. Planted fault ``tests/faults/sink_ratio.patch``
        (both follower sinks at half their ratio), which ip1db catches at ss_cold.
    * - 3
@@ -114,7 +114,7 @@ review of it was made.
      - major
      - The check compares compression, each side's gain at -22 dBm less its own gain at
        -40 dBm with the same OUT1 shift, within 0.3 dB at both ends of the window, and holds the
-       transistors' own compression to 1 dB. The largest difference is 0.05 dB (ss_cold), and
+       transistors' own compression to 1 dB. The largest difference is 0.06 dB (ss_cold), and
        the transistors lose 0.61 dB there.
      - Rows model_compression and transistor_compression at every corner.
    * - 9

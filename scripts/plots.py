@@ -145,10 +145,10 @@ def netlist_line(cells):
     return " ".join(parts)
 
 
-def footer(run, report, cells):
+def footer(run, report, cells, name=None):
     if report:
         version, verdict = report
-        source = f"Run {shown(run)}, signoff {version}, verdict {verdict}."
+        source = f"Run {name or shown(run)}, signoff {version}, verdict {verdict}."
     else:
         source = f"signoff sim, {shown(run)}, no verdict."
     return f"{source}\n{netlist_line(cells)}"
@@ -345,7 +345,7 @@ def render(figure):
 
 # main
 
-def build(run, corners=None, skip_compression=False, compression_corners=None):
+def build(run, corners=None, skip_compression=False, compression_corners=None, name=None):
     """Every PNG of the run as bytes, keyed by file name. Nothing is written here."""
     run = Path(run)
     check_run(run)
@@ -362,7 +362,7 @@ def build(run, corners=None, skip_compression=False, compression_corners=None):
         if data[corner]["cells"] != data[first]["cells"]:
             raise PlotError(f"the netlists of corners {first} and {corner} differ "
                             f"({netlist_line(data[first]['cells'])} against {netlist_line(data[corner]['cells'])})")
-    note = footer(run, report, data[first]["cells"])
+    note = footer(run, report, data[first]["cells"], name)
     compression = None if skip_compression else load_compression(run, corners)
 
     pngs = {
@@ -394,12 +394,14 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="plot this corner only (may be repeated)")
     parser.add_argument("--compression-corner", action="append",
                         help="draw the compression curve at this corner only (may be repeated)")
+    parser.add_argument("--name", help="words naming the run in each footer (default: its folder)")
     parser.add_argument("--skip-compression", action="store_true",
                         help="leave out the compression plots, for a run without the model bench")
     arguments = parser.parse_args(argv)
 
     try:
-        pngs = build(arguments.run, arguments.corner, arguments.skip_compression, arguments.compression_corner)
+        pngs = build(arguments.run, arguments.corner, arguments.skip_compression, arguments.compression_corner,
+                     arguments.name)
     except PlotError as error:
         print(f"plots: error: {error}. No PNG written.", file=sys.stderr)
         return 1

@@ -22,9 +22,9 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it h
 | Rollett K and mu, 0.1 to 10 GHz | above 1 | 7.15 and 1.44 | ss_cold | extracted |
 | Group-delay variation | within 50 ps | 4.54 ps | ss_cold | extracted |
 | Supply power at tt | at most 30 mW | 26.56 mW | tt | extracted |
-| Input P1dB at 4 GHz | at least -22 dBm | -20.05 dBm | ss_cold | model |
+| Input P1dB at 4 GHz | at least -22 dBm | -20.00 dBm | ss_cold | model |
 | Model S21 against the transistors at 4 GHz | within 1 dB | 0.07 dB | tt | model |
-| Model compression at -22 dBm against the transistors (the project's own row) | within 0.3 dB | 0.05 dB | ss_cold | model |
+| Model compression at -22 dBm against the transistors (the project's own row) | within 0.3 dB | 0.06 dB | ss_cold | model |
 | The transistors' own compression at -22 dBm (the project's own row) | at most 1 dB | 0.61 dB | ss_cold | extracted |
 | Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | extracted |
 | Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | extracted |
@@ -93,4 +93,4 @@ Records made outside CI are committed with their generators: `make crossings` wr
 
 ## CI time
 
-The whole of `.ci/run` took 226 s on 8 cores (17 minutes of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about four times as long. Most of the time goes to the whole IP's configuration (about 2.5 minutes), whose extracted leaves make every transient several times dearer than the schematics did, and to its two planted faults.
+The whole of `.ci/run` took 715 s on 8 cores (47 minutes of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about 25 minutes. Most of the time goes to the whole IP's configuration: its rows take about 4 minutes, of which the model takes about 2.5 minutes a corner, and its three planted faults about 7 minutes, because the model's fault reruns the model at every corner.
