@@ -5,8 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .report import PostError
-
-Z0 = 50.0
+from .sparam import Z0
 
 
 def emf_for_dbm(power_dbm, z0=Z0):

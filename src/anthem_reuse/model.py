@@ -13,11 +13,11 @@ import numpy as np
 from . import compression, twoport
 from .rawfile import read_raw
 from .report import PostError, run_post
+from .sparam import Z0, noise_figure_db, same_grid
 
 CONFIG = "signoff/lna.toml"
 SUBCIRCUITS = ("spice/lna_core.sp", "spice/lna_top.sp")
 
-Z0 = 50.0
 COUPLING = "100p"
 PAD = "100f"
 TONE = 4e9
@@ -374,7 +374,7 @@ def ac_states(directory, block, first, second):
         grid = plot.real_vector("frequency")
         if frequency is None:
             frequency = grid
-        elif grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
+        elif not same_grid(grid, frequency):
             raise ModelError(f"{block}: the two drives were swept on different grids")
         voltages.append([plot.vector(f"v({first})"), plot.vector(f"v({second})")])
         # an ammeter's current runs from the port into its termination
@@ -395,7 +395,7 @@ def block_noise(directory, block, frequency):
     for index, (resistance, inductance) in enumerate(SOURCE_PULL[block]):
         plot = read_raw(Path(directory) / f"noise_{block}_{index}.raw").plot("frequency", "inoise_spectrum")
         grid = plot.real_vector("frequency")
-        if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
+        if not same_grid(grid, frequency):
             raise ModelError(f"{block}: noise and AC runs were swept on different grids")
         impedance, emf_ratio = termination_impedance(frequency, resistance, inductance)
         impedances.append(impedance)
@@ -459,7 +459,10 @@ def offset_window(config, corner):
 
 def level_amplitudes(path, nodes, count):
     """Fundamental at each node in each level's measured window of a staircase run."""
-    plot = read_raw(path).plot("time", *nodes)
+    return amplitudes_of(read_raw(path).plot("time", *nodes), nodes, count)
+
+
+def amplitudes_of(plot, nodes, count):
     time = plot.real_vector("time")
     amplitudes = np.empty((count, len(nodes)))
     for k in range(count):
@@ -470,8 +473,7 @@ def level_amplitudes(path, nodes, count):
     return amplitudes
 
 
-def mean_level(path, node, start, stop):
-    plot = read_raw(path).plot("time", node)
+def mean_level(plot, node, start, stop):
     time = plot.real_vector("time")
     inside = (time >= start) & (time <= stop)
     return float(np.trapezoid(plot.real_vector(node)[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
@@ -505,10 +507,10 @@ def analyse(directory, corner, root, config=None):
     outputs = ["ac_ip_0.raw", "ac_ip_1.raw", "noise_ip.raw", "offset_up.raw", "offset_down.raw"]
     run_ngspice(whole_deck(corner, root), directory, "whole", outputs)
     ip_frequency, ip_chain = block_chain(directory, "ip", "p1", "p2")
-    if ip_frequency.shape != frequency.shape or not np.allclose(ip_frequency, frequency, rtol=1e-9):
+    if not same_grid(ip_frequency, frequency):
         raise ModelError("the blocks and the whole IP were swept on different grids")
-    model = twoport.network(frequency, twoport.cascade(chains), Z0)
-    transistors = twoport.network(frequency, ip_chain, Z0)
+    model = twoport.network(frequency, twoport.cascade(chains))
+    transistors = twoport.network(frequency, ip_chain)
     figures["s21_model_db"] = float(at_tone(frequency, model.s_db[:, 1, 0]))
     figures["s21_transistors_db"] = float(at_tone(frequency, transistors.s_db[:, 1, 0]))
     figures["s21_error_db"] = abs(figures["s21_model_db"] - figures["s21_transistors_db"])
@@ -516,8 +518,7 @@ def analyse(directory, corner, root, config=None):
     model_nf = 10 * np.log10(twoport.noise_factor(twoport.cascade_noise(chains, correlations), Z0))
     plot = read_raw(directory / "noise_ip.raw").plot("frequency", "inoise_spectrum")
     _, emf_ratio = termination_impedance(frequency, Z0, TERMINATION_INDUCTANCE)
-    ip_noise = plot.real_vector("inoise_spectrum") * np.abs(emf_ratio)
-    ip_nf = 10 * np.log10(1 + ip_noise ** 2 / (4 * twoport.BOLTZMANN * twoport.T0 * Z0))
+    ip_nf = noise_figure_db(plot.real_vector("inoise_spectrum") * np.abs(emf_ratio))
     figures["nf_model_max_db"] = float(np.max(model_nf))
     figures["nf_transistors_max_db"] = float(np.max(ip_nf))
 
@@ -543,16 +544,16 @@ def analyse(directory, corner, root, config=None):
     rows, points, model_change, ip_change, shift = [], {}, {}, {}, {}
     for end in ENDS:
         # every amplitude, the EMF's too, is read off one time grid, so their ratios are exact
-        amplitudes = level_amplitudes(directory / f"levels_{end}.raw",
-                                      ("v(tone_0)", "v(xdut.xcore.out1)", "v(p2)"), len(LEVELS_DBM))
+        nodes = ("v(tone_0)", "v(xdut.xcore.out1)", "v(p2)")
+        levels = read_raw(directory / f"levels_{end}.raw").plot("time", *nodes)
+        amplitudes = amplitudes_of(levels, nodes, len(LEVELS_DBM))
         model_gain = compression.transducer_gain_db(buffer_curve(amplitudes[:, 1]), amplitudes[:, 0])
         ip_gain = compression.transducer_gain_db(amplitudes[:, 2], amplitudes[:, 0])
         points[end] = compression.one_db_point(LEVELS_DBM, model_gain)
         model_change[end] = float(compression.compression_db(model_gain)[judged])
         reference = level_amplitudes(directory / f"reference_{end}.raw", ("v(tone_0)", "v(p2)"), len(REFERENCE_DBM))
         ip_change[end] = float(np.diff(compression.transducer_gain_db(reference[:, 1], reference[:, 0]))[0])
-        shift[end] = mean_level(directory / f"levels_{end}.raw", "v(xdut.xcore.out1)",
-                                SETTLE_CYCLES / TONE, level_time()) - corner.vdd / 2
+        shift[end] = mean_level(levels, "v(xdut.xcore.out1)", SETTLE_CYCLES / TONE, level_time()) - corner.vdd / 2
         offset_mv = window[end] * 1e3
         for power, model_value, ip_value in zip(LEVELS_DBM, model_gain, ip_gain):
             rows.append(("model", offset_mv, power, model_value))

@@ -4,9 +4,7 @@ import numpy as np
 import skrf
 
 from .report import PostError
-
-T0 = 290.0
-BOLTZMANN = 1.380649e-23
+from .sparam import BOLTZMANN, T0, Z0, network_from
 
 
 def impedance_from_drives(voltages, currents):
@@ -45,10 +43,9 @@ def cascade(chains):
     return total
 
 
-def network(frequency, chain, z0=50.0):
-    """The cascade as a scikit-rf Network in z0."""
-    s = skrf.network.a2s(chain, z0)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0)
+def network(frequency, chain):
+    """The cascade as a scikit-rf Network in the ports' 50 ohm."""
+    return network_from(frequency, skrf.network.a2s(chain, Z0))
 
 
 def input_impedance(chain, load):
