@@ -12,7 +12,7 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it has the design for a new user, the ports, the operating conditions, every row at every corner and the main curves. The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics. Every figure below comes from the run `signoff run signoff/lna.toml` that `.ci/run` makes, unless the row says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. The worst corner is given where a row holds at every corner.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it has the design for a new user, the ports, the operating conditions, every row at every corner and the main curves. The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics. Every figure below comes from the runs of `signoff run` on each configuration that `.ci/run` made in a clean clone of commit 4dcdb67 (2026-12-24), unless the text says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. The worst corner is given where a row holds at every corner.
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
