@@ -1,6 +1,6 @@
 # anthem-reuse LNA
 
-CELLS := lna_input lna_feedback lna_buffer lna_replica lna_ota lna_bias
+CELLS := lna_input lna_feedback lna_buffer lna_replica lna_ota lna_bias lna_decap
 DRAWN := lna_input lna_feedback lna_buffer lna_replica
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

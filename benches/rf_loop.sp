@@ -14,7 +14,7 @@ Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
 Xfeedback OUT1 GN_FEEDBACK VBSF VNSINK VDD 0 lna_feedback
 Vtian GN_FEEDBACK GN dc 0 ac {tian_v}
 Itian 0 GN dc 0 ac {tian_i}
-Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 lna_buffer
+Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 0 lna_buffer
 Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
 Rstack_vdd VDD VDDS 0.33
 Rstack_vss VSSS 0 0.33
@@ -29,6 +29,7 @@ Cwire_vcas VCAS 0 10f
 Cwire_vbp VBP 0 10f
 Xota VREP VBP VTAIL VDD 0 lna_ota
 Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
+Xdecap VDD 0 VDD 0 lna_decap
 Cwire_in IN 0 15f
 Cwire_vrep VREP 0 10f
 Cwire_ibn IBN 0 20f

@@ -4,10 +4,10 @@
 .include ../build/lna_buffer.spice
 .include ../build/lna_replica.spice
 
-.subckt lna_core IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS
+.subckt lna_core IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS VDDB VSSB
 Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
 Xfeedback OUT1 GN VBSF VNSINK VDD VSS lna_feedback
-Xbuffer OUT1 RFOUT VBBUF VNSINK VDD VSS lna_buffer
+Xbuffer OUT1 RFOUT VBBUF VNSINK VDDB VSSB VSS lna_buffer
 Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
 
 * Rails of the stack and its replica. Extraction is capacitance only, so the drawn source buses
@@ -19,9 +19,9 @@ Rstack_vss VSSS VSS 0.33
 Rreplica_vdd VDDS VDDR 1.3
 Rreplica_vss VSSR VSSS 1.3
 
-* SF2's isolated p-well on RFOUT against its deep n-well on VDD. Extraction keeps only an area
+* SF2's isolated p-well on RFOUT against its deep n-well on VDDB. Extraction keeps only an area
 * term of this junction (15.8 fF), so the kit's diode is added with the drawn area and perimeter.
-Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
+Xpwell RFOUT VDDB sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 
 * wiring between leaves, estimated for short upper-metal routes
 Cwire_gn GN VSS 10f

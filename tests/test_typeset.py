@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("cell", ["lna_bias", "lna_ota"])
+@pytest.mark.parametrize("cell", ["lna_bias", "lna_ota", "lna_decap"])
 def test_committed_schematic_is_the_scripts_output(cell, tmp_path):
     subprocess.run([sys.executable, ROOT / f"xschem/typeset/{cell}.py", tmp_path], check=True)
     for suffix in (".sch", ".sym"):

@@ -17,7 +17,7 @@ Xref vnsink vnsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad='int((nf+1)/2) * 
 Vsrc src 0 dc 0.855 sin(0.855 0.1 4e9 1n 0)
 Rsrc src out1 1.5k
 
-Xbuf out1 rfout vbbuf vnsink vdd 0 lna_buffer
+Xbuf out1 rfout vbbuf vnsink vdd 0 0 lna_buffer
 
 * pad, off-chip coupling capacitor and 50 ohm
 Cpad rfout 0 100f

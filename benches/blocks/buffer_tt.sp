@@ -17,7 +17,7 @@ Vsrc src 0 dc 0.9 ac 1
 Rsrc src out1 1.5k
 
 Vdrain vdd vddbuf 0
-Xbuf out1 rfout vbbuf vnsink vddbuf 0 lna_buffer
+Xbuf out1 rfout vbbuf vnsink vddbuf 0 0 lna_buffer
 
 * pad, off-chip coupling capacitor and 50 ohm
 Cpad rfout 0 100f

@@ -22,6 +22,9 @@ BOLTZMANN = 1.380649e-23
 
 BAND = (3.1e9, 4.9e9)
 STABILITY_BAND = (0.1e9, 10e9)
+# printed as a record where the sweep reaches it, since the netlist lacks gate resistance and route
+# inductance up there
+WIDE_STABILITY_BAND = (0.1e9, 20e9)
 CENTRE = 4e9
 
 PORT_FILES = ("sp_port1.raw", "sp_port2.raw")
@@ -141,7 +144,7 @@ def figures(network, noise_frequency, nf_db):
 
     if not frequency[0] <= CENTRE <= frequency[-1]:
         raise PostError(f"S-parameters: grid does not reach {CENTRE:.4g} Hz")
-    return {
+    found = {
         "s21_min_db": float(np.min(band_values(frequency, s21_db, BAND, "S21"))),
         "s21_4g_db": float(np.interp(np.log(CENTRE), np.log(frequency), s21_db)),
         "s11_max_db": float(np.max(band_values(frequency, s11_db, BAND, "S11"))),
@@ -152,6 +155,10 @@ def figures(network, noise_frequency, nf_db):
         "mu_prime_min": float(np.min(band_values(frequency, mu_prime, STABILITY_BAND, "mu-prime"))),
         "gd_dev_ps": float(np.ptp(band_values(frequency, delay, BAND, "group delay")) / 2 * 1e12),
     }
+    if frequency[-1] >= WIDE_STABILITY_BAND[1] * (1 - 1e-9):
+        found["k_min_20g"] = float(np.min(band_values(frequency, k, WIDE_STABILITY_BAND, "Rollett K")))
+        found["mu_min_20g"] = float(np.min(band_values(frequency, mu, WIDE_STABILITY_BAND, "mu")))
+    return found
 
 
 def write_touchstone(network, directory):

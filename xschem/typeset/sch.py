@@ -52,6 +52,14 @@ class Sheet:
         self.lab(x - 20, y, b, left=True)
         self.note(x - 50, y + 70, note)
 
+    def poly(self, name, W, L, p, m, note):
+        x, y = self.slot()
+        self.lines.append(f"C {{sky130_fd_pr/res_generic_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} "
+                          f"model=res_generic_po spiceprefix=X mult=1}}")
+        self.lab(x, y - 30, p)
+        self.lab(x, y + 30, m)
+        self.note(x - 50, y + 70, note)
+
     def cap(self, name, W, L, c0, c1, note):
         x, y = self.slot()
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
