@@ -10,12 +10,16 @@ CORNER ?= tt
 
 .PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep clean touchstone plots leaf-views
 
+# xschem wants a writable HOME holding .xschem, and an empty or unset HOME would put that at
+# /.xschem, so such a HOME (or one that can't be written) is swapped for one under build/
+XSCHEM_HOME := $(shell if [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ]; then echo "$$HOME"; else echo "$(CURDIR)/build/home"; fi)
+
 netlists: $(CELLS:%=build/%.spice)
 
 # xschem can exit 0 after dropping a symbol it could not find, so the log is checked too
 build/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p build "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	@mkdir -p build "$(XSCHEM_HOME)/.xschem"
+	HOME="$(XSCHEM_HOME)" xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build -N $*.spice $< > build/$*.xschem.log 2>&1 || { cat build/$*.xschem.log; exit 1; }
 	@if grep -qi 'not found\|error' build/$*.xschem.log; then cat build/$*.xschem.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
