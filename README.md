@@ -61,12 +61,16 @@ The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, s
 
 The project needs ngspice, xschem, Magic, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs its own DRC (KLayout and Magic), LVS (Magic and netgen) and extraction on the drawn leaves. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain, and holds the model of gain, noise and compression. The datasheet's plots use matplotlib (PyPI), and the leaf images KLayout's Python module, which `PYTHON_EXE` names.
 
-Set up, then run the S-parameters at tt:
+Set up a venv, install the package into it, then run the S-parameters at tt:
 
 ```
+python3 -m venv .venv
+. .venv/bin/activate
 python3 -m pip install ".[test,doc]"
 make sim BENCH=sparam CORNER=tt
 ```
+
+The last command prints where the Touchstone file landed (`build/signoff/lna.sim.sparam/spec/sparam/tt/sparam.s2p`). Every run of `signoff sim` empties that folder, so copy the file before the next run.
 
 Run the tests, every configuration in `signoff/` and print the open items (this is what `.ci/run` calls):
 
