@@ -36,8 +36,12 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 test: netlists
 	python3 -m pytest -q tests
 
+# a bench that writes Touchstone (sparam does) gets its path printed, since signoff sim doesn't
+SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
+
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@for touchstone in $(SIM_RUN)/*.s2p; do [ ! -f "$$touchstone" ] || echo "Touchstone: $$touchstone"; done
 
 signoff: netlists layout
 	signoff run $(CONFIG)
