@@ -20,12 +20,15 @@ Cac2 p2 RFOUT 100p
 Cpad2 RFOUT 0 100f
 
 .control
-ac dec 200 0.1G 10G
+set num_threads=1
+
+* 10 MHz steps, so that both band edges are grid points of the Touchstone file
+ac lin 991 0.1G 10G
 write sp_port1.raw v(p1) v(p2)
 
 alter vs1 ac = 0
 alter vs2 ac = 1
-ac dec 200 0.1G 10G
+ac lin 991 0.1G 10G
 write sp_port2.raw v(p1) v(p2)
 
 * port resistors are noiseless, so all of the output noise is the amplifier's own

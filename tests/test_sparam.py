@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -281,6 +282,26 @@ def test_cli_prints_figures_and_writes_touchstone(sparam_run, tmp_path, cli, fig
     assert np.allclose(written.f, sparam.read_network(tmp_path).f)
     assert np.allclose(written.s, sparam.read_network(tmp_path).s, rtol=1e-9, atol=1e-12)
     assert np.allclose(written.z0, 50)
+
+
+def bench_sweep():
+    deck = Path(__file__).resolve().parents[1] / "benches" / "sparam.sp"
+    sweeps = {line.split(None, 1)[1].strip() for line in deck.read_text().splitlines() if line.startswith("ac ")}
+    assert len(sweeps) == 1, f"{deck}: the two port runs sweep {sorted(sweeps)}"
+    return sweeps.pop()
+
+
+def test_touchstone_of_the_bench_grid_holds_the_band_edges(sparam_run, tmp_path, cli):
+    for name in ("sp_port1.raw", "sp_port2.raw", "sp_noise.raw"):
+        shutil.copy(sparam_run("dut_vccs_feedback.cir", sweep=bench_sweep()) / name, tmp_path)
+    result = cli("anthem_reuse.sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    lines = (tmp_path / "sparam.s2p").read_text().splitlines()
+    assert [line.split()[:2] for line in lines if line.startswith("#")] == [["#", "Hz"]]
+    frequency = [float(line.split()[0]) for line in lines if line.strip() and line[0] not in "!#"]
+    assert 3.1e9 in frequency and 4.9e9 in frequency
+    assert frequency[0] <= STABILITY_BAND[0] and frequency[-1] >= STABILITY_BAND[1]
 
 
 def test_ascii_raw_files_give_the_same_figures(sparam_run):
