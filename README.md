@@ -29,7 +29,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it h
 | Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | extracted |
 | Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | extracted |
 | Replica and RF loop phase margins | at least 45 deg | 65.5 and 77.1 deg | ss_hot | extracted |
-| OUT1 less VDD/2, 3 sigma of 30 samples | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
+| OUT1 less VDD/2 over 30 samples, mean plus 3 sigma | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
 | Noise figure, stretch | at most 4 dB at tt | 3.79 dB | tt | extracted |
 | S11, stretch | at most -10 dB at tt | -10.91 dB | tt | extracted |
 

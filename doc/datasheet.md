@@ -124,7 +124,7 @@ In the compression plots, "transistors" is the whole IP's own output in the stai
 
 The model cuts the IP into three blocks at IN and at OUT1: the input network (the port's coupling capacitor and pad, Lg and its loss), the input stage with its feedback, and the buffer into the output pad. Each block is simulated on its own at the corner, with the IP's own bias cells, and its Z-parameters come from two AC runs with a port driven in turn. The model cascades the chain matrices and refers the noise of each block to its input as a correlation matrix, which it solves from the block's noise at five source impedances. The cascade of the noise matrices is the exact form of Friis's formula, with each block's noise taken at the impedance that the block before it really presents.
 
-Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1, loaded by the buffer) comes from a transient of the whole IP with a tone stepped through eight levels from -40 to -6 dBm, and the buffer's from the buffer alone, driven at OUT1 through the stack's own output impedance. OUT1 is shifted to both ends of the corner's 3-sigma offset window by a DC current injected into it, and the lower of the two 1 dB points is the figure. The window comes from the project's rows model_offset_tt to model_offset_ff_hot, which hold each corner's mismatch run (30 samples) inside it.
+Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1, loaded by the buffer) comes from a transient of the whole IP with a tone stepped through eight levels from -40 to -6 dBm, and the buffer's from the buffer alone, driven at OUT1 through the stack's own output impedance. OUT1 is shifted to both ends of the corner's offset window by a DC current injected into it, and the lower of the two 1 dB points is the figure. The window is the range of that corner's row (the project's rows model_offset_tt to model_offset_ff_hot), and each row holds the mean less and plus 3 sigma of the corner's mismatch run (30 samples) inside it.
 
 The model is held to the transistors on three rows. Its S21 at 4 GHz is within 0.07 dB of the whole IP's at every corner. Its compression at -22 dBm (the gain there less the gain at -40 dBm) is within 0.07 dB of a short transient of the whole IP with the same OUT1 shift, and the transistors themselves lose at most 0.61 dB there (ss_cold). Its noise figure over the band agrees with the whole IP's .noise run within 0.004 dB at every corner, which no row holds.
 
