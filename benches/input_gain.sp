@@ -1,12 +1,15 @@
 * anthem-reuse lna_input alone: voltage gain from IN to OUT1 at the band top into the followers' load
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/lna_input.spice
+.include ../build/lna_feedback.spice
+.include ../build/lna_buffer.spice
 .param vdd=1.8
+.param ibias=221u
 
 * supply and bias, the stack's own supply current measured apart
 Vdd VDD 0 {vdd}
 Vstack VDD VDDS 0
-Ibn VDD IBN 221u
+Ibn VDD IBN {ibias}
 Vcas VCAS 0 1.1
 
 * 50 ohm source through an off-chip coupling capacitor
@@ -16,12 +19,36 @@ Cac port IN 100p
 
 Xdut IN GN GP OUT1 IBN VBN VBP VCAS VDDS 0 lna_input
 
-* the two followers and their coupling capacitors
-Cload OUT1 0 100f
+* the followers as lna_core joins them: SF1 back into GN, SF2 into 50 ohm through the pad,
+* with SF2's well junction and the estimated routes between the leaves
+Xfeedback OUT1 GN VBSF VNSINK VDD 0 lna_feedback
+Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 lna_buffer
+Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
+Cwire_gn GN 0 10f
+Cwire_out1 OUT1 0 20f
+Cwire_rfout RFOUT 0 15f
+Cpad RFOUT 0 100f
+Cout RFOUT load 100p
+Rload load 0 50
 
-* OUT1 held at VDD/2 at DC in place of the replica loop: a 0.16 Hz low-pass keeps it open at RF.
-* The servo's swing is bounded to the rails, because an unbounded one lets the operating point
-* settle on a false solution with VBP thousands of volts below ground.
+* followers' bias, made by the kit's devices as in lna_bias, from legs of 58 and 16 units against
+* IBN's 256
+Insink VDD VNSINK {ibias*58/256}
+XMK1 VNSINK VNSINK 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2 VNSINK VNSINK 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNS VNSINK 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
+Ivbias VDD VBBUF {ibias*16/256}
+XMV VBBUF NGV 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1 VBSF VBBUF 0 sky130_fd_pr__res_high_po W=0.35 L=38.06 mult=1
+XR2 NGV VBSF 0 sky130_fd_pr__res_high_po W=0.35 L=137.74 mult=1
+XR3 0 NGV 0 sky130_fd_pr__res_high_po W=0.35 L=204.54 mult=1
+XCSF VBSF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCBUF VBBUF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* The followers hang on OUT1 through their coupling capacitors, so nothing but the stack sets its
+* DC level. A servo on VBP holds it at VDD/2 in place of the replica loop, and its 0.16 Hz low-pass
+* keeps it open at RF. The servo's swing is bounded to the rails, because an unbounded one lets the
+* operating point settle on a false solution with VBP thousands of volts below ground.
 Rservo OUT1 sense 1meg
 Cservo sense 0 1u
 Bservo VBP 0 v = {vdd/2} + {vdd/2}*tanh(1e3*(v(sense) - {vdd/2}))
@@ -38,10 +65,18 @@ let stack_ma = i(vstack)*1e3
 let out1_v = v(out1)
 let vbp_v = v(vbp)
 let gn_v = v(gn)
+let vbsf_v = v(vbsf)
+let vbbuf_v = v(vbbuf)
+let vnsink_v = v(vnsink)
+let rfout_v = v(rfout)
 echo "stack_ma = $&stack_ma"
 echo "out1_v = $&out1_v"
 echo "vbp_v = $&vbp_v"
 echo "gn_v = $&gn_v"
+echo "vbsf_v = $&vbsf_v"
+echo "vbbuf_v = $&vbbuf_v"
+echo "vnsink_v = $&vnsink_v"
+echo "rfout_v = $&rfout_v"
 
 ac lin 1 4.9e9 4.9e9
 let gain_db = db(v(out1)/v(in))
