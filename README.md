@@ -29,7 +29,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it h
 | Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | extracted |
 | Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | extracted |
 | Replica and RF loop phase margins | at least 45 deg | 65.5 and 77.1 deg | ss_hot | extracted |
-| OUT1 less VDD/2, 3 sigma of 30 samples | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
+| OUT1 less VDD/2 over 30 samples, mean plus 3 sigma | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
 | Noise figure, stretch | at most 4 dB at tt | 3.79 dB | tt | extracted |
 | S11, stretch | at most -10 dB at tt | -10.91 dB | tt | extracted |
 
@@ -61,12 +61,16 @@ The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, s
 
 The project needs ngspice, xschem, Magic, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs its own DRC (KLayout and Magic), LVS (Magic and netgen) and extraction on the drawn leaves. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Python package (numpy and scikit-rf, both from PyPI) turns the benches' raw files into S-parameters, noise figure, group delay and loop gain, and holds the model of gain, noise and compression. The datasheet's plots use matplotlib (PyPI), and the leaf images KLayout's Python module, which `PYTHON_EXE` names.
 
-Set up, then run the S-parameters at tt:
+Set up a venv, install the package into it, then run the S-parameters at tt:
 
 ```
+python3 -m venv .venv
+. .venv/bin/activate
 python3 -m pip install ".[test,doc]"
 make sim BENCH=sparam CORNER=tt
 ```
+
+The last command prints where the Touchstone file landed (`build/signoff/lna.sim.sparam/spec/sparam/tt/sparam.s2p`). Every run of `signoff sim` empties that folder, so copy the file before the next run.
 
 Run the tests, every configuration in `signoff/` and print the open items (this is what `.ci/run` calls):
 
