@@ -6,8 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# lna_top as the benches instantiate it, TRIM at code 4
-TOP_PORTS = {"VSS": "0", "TRIM2": "VDD", "TRIM1": "0", "TRIM0": "0"}
+# lna_top as the benches instantiate it, TRIM at code 4 and the buffer's rails on the core's
+TOP_PORTS = {"VSS": "0", "TRIM2": "VDD", "TRIM1": "0", "TRIM0": "0", "VDDB": "VDD", "VSSB": "0"}
+CORE_PORTS = {"VSS": "0", "VDDB": "VDD", "VSSB": "0"}
 
 
 def element_lines(text):
@@ -39,7 +40,7 @@ def expected_lines(flatten_core):
     top = renamed(subckt_body(ROOT / "spice/lna_top.sp", "lna_top"), TOP_PORTS)
     if not flatten_core:
         return top
-    core = renamed(subckt_body(ROOT / "spice/lna_core.sp", "lna_core"), {"VSS": "0"})
+    core = renamed(subckt_body(ROOT / "spice/lna_core.sp", "lna_core"), CORE_PORTS)
     return [line for line in top if line[0] != "XCORE"] + core
 
 
