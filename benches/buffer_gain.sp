@@ -14,9 +14,9 @@ XD1 VNSINK VNSINK 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.29 as=0.58 pd=2.29 ps
 Vsrc SRC 0 dc {vdd/2} ac 1
 Rsrc SRC OUT1 200
 
-* the block, its ground through a probe for the sink current
+* the block, its own ground through a probe for the sink current, the substrate on ground
 Vsink VSSB 0 0
-Xbuf OUT1 RFOUT VBBUF VNSINK VDD VSSB lna_buffer
+Xbuf OUT1 RFOUT VBBUF VNSINK VDD VSSB 0 lna_buffer
 
 * pad, off-chip coupling capacitor and 50 ohm
 Cpad RFOUT 0 100f

@@ -11,6 +11,7 @@ proc columnvia {x y1 y2} {
 # devices
 place sky130_fd_pr__cap_mim_m3_1 0 0 w 28.3 l 28.3
 place sky130_fd_pr__res_high_po_0p35 -22 0 l 25 nx 4 viagb 80
+place sky130_fd_pr__res_high_po_0p35 20.5 0 l 20 viagb 80
 set sf [mos nfet 0 30 5 0.15 24]
 
 # MSINK in five rows of 40 fingers, 3.57 um apart so that neighbouring guard rings coincide
@@ -20,10 +21,16 @@ foreach y $rows {
     lappend sinks [mos nfet 52 $y 2 1 40]
 }
 
-# SF2's isolated p-well: deep n-well with its n-well ring
-# The kit's helper draws on the box as it stands, so the box is set 1 mm off like every other shape.
-box [expr {-8.4 + $off}]um [expr {24.5 + $off}]um [expr {8.4 + $off}]um [expr {35.5 + $off}]um
-sky130::deep_nwell_draw
+# Isolated p-wells, each a deep n-well with its n-well ring, the guard rings 2.07 um inside the
+# deep n-well's edge. The kit's helper draws on the box as it stands, so the box is set 1 mm off
+# like every other shape.
+proc isolate {x1 y1 x2 y2} {
+    set o $::off
+    box [expr {$x1 + $o}]um [expr {$y1 + $o}]um [expr {$x2 + $o}]um [expr {$y2 + $o}]um
+    sky130::deep_nwell_draw
+}
+isolate -8.4 24.5 8.4 35.5
+isolate 23.56 -10.995 80.44 10.995
 
 # RG: segments 0.83 um apart in series, GATE on the first and VBBUF on the last
 set heads {}
@@ -68,7 +75,7 @@ foreach xg {-3 3} {
 stack $h0 13.5 4
 rect metal4 [expr {$h0 - 0.3}] 13.2 -14.0 13.8
 
-# sink rows: RFOUT and VSS straps, ring ties, VNSINK at both ends
+# sink rows: RFOUT and VSS straps, p-well ties on VSS, NSG at both ends
 foreach d $sinks y $rows {
     set cols [dict get $d cols]
     set first [lindex $cols 0]
@@ -92,7 +99,22 @@ set yhigh [dict get [lindex $sinks end] ytop]
 foreach xg [list [expr {$first + 0.5}] [expr {$last - 0.5}]] {
     rect metal3 [expr {$xg - 0.2}] $ylow [expr {$xg + 0.2}] $yhigh
 }
-rect metal3 [expr {$first + 0.3}] -12 [expr {$first + 0.7}] $ylow
+
+# RNS: NSG from its top end over the sink's ring to the gate spine, VNSINK down to the bottom edge
+stack 20.5 11.5 3
+rect metal3 20.24 11.3 [expr {$first + 0.7}] 11.7
+rect metal3 [expr {$first + 0.3}] $yhigh [expr {$first + 0.7}] 11.7
+stack 20.5 -10.6 2
+rect metal2 20.27 -10.76 22.0 -10.44
+rect metal2 21.6 -21 22.0 -10.44
+
+# sink's n-well ring to VDD, round the RFOUT trunk on metal2 to SF2's drain strap
+cut mcon 27.0 11.025 6.0 0.17
+cut metal1 27.0 11.025 6.2 0.32
+stack 24.2 11.025 2
+rect metal2 24.0 11.025 24.4 23.5
+rect metal2 5.0 22.5 24.4 23.5
+rect metal2 5.0 22.5 6.0 27.8
 
 # metal3 stripes over the sink rows, RFOUT up and VSS down to the trunks
 for {set k 0} {$k < 8} {incr k} {
@@ -121,15 +143,18 @@ rect via2 6.8 28.6 12.3 33.2
 rect metal3 10.5 16 12.5 28.4
 rect via3 10.7 16.4 12.3 20.6
 
-# RG's guard ring to VSS
+# guard rings of RG and RNS to VSUB
 stack -22 -15.145 4
 rect metal4 -22.3 -17 -21.7 -14.845
+stack 20.5 -12.645 4
+rect metal4 20.2 -17 20.8 -12.345
 
 # ports
-pin RFOUT metal4 10.5 16 79 21
-pin VSS metal4 -24 -21 79 -17
+pin RFOUT metal4 10.5 16 80.84 21
+pin VSUB metal4 -24 -21 21 -17
+pin VSS metal4 24 -21 80.84 -17
 pin OUT1 metal4 14.58 -2 17 2
-pin VNSINK metal3 [expr {$first + 0.3}] -12 [expr {$first + 0.7}] -9
+pin VNSINK metal2 21.6 -21 22.0 -20
 pin VBBUF metal2 [expr {$h3 - 0.25}] 13.3 [expr {$h3 + 0.25}] 17.0
 pin VDD metal3 -12.5 27.8 -10.5 29.6
 
