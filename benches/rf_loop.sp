@@ -21,6 +21,9 @@ Rstack_vss VSSS 0 0.33
 Rreplica_vdd VDDS VDDR 1.3
 Rreplica_vss VSSR VSSS 1.3
 Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
+Xsinkwell 0 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1092.6 perim=149.5
+Xsinkdnw 0 VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1250.8 perim=157.7
+Xfollowerdnw 0 VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=184.8 perim=55.6
 Cwire_gn GN 0 10f
 Cwire_out1 OUT1 0 20f
 Cwire_rfout RFOUT 0 15f

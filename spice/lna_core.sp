@@ -23,6 +23,13 @@ Rreplica_vss VSSR VSSS 1.3
 * term of this junction (15.8 fF), so the kit's diode is added with the drawn area and perimeter.
 Xpwell RFOUT VDDB sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 
+* The sink's isolated p-well on VSSB, and both deep n-wells on VDDB against the core's substrate,
+* added the same way. The deep n-wells are the only capacitance from the buffer's supply to the
+* core's ground.
+Xsinkwell VSSB VDDB sky130_fd_pr__model__parasitic__diode_pw2dn area=1092.6 perim=149.5
+Xsinkdnw VSS VDDB sky130_fd_pr__model__parasitic__diode_ps2dn area=1250.8 perim=157.7
+Xfollowerdnw VSS VDDB sky130_fd_pr__model__parasitic__diode_ps2dn area=184.8 perim=55.6
+
 * wiring between leaves, estimated for short upper-metal routes
 Cwire_gn GN VSS 10f
 Cwire_out1 OUT1 VSS 20f
