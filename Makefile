@@ -8,7 +8,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep clean touchstone plots leaf-views
+.PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep ground-sweep clean touchstone plots leaf-views
 
 # xschem wants a writable HOME holding .xschem, and an empty or unset HOME would put that at
 # /.xschem, so such a HOME (or one that can't be written) is swapped for one under build/
@@ -65,6 +65,10 @@ gate-resistance: netlists layout
 # once, outside CI: the whole IP's input-power sweep at tt and ss_cold, into doc/power-sweep.md
 power-sweep: netlists layout
 	python3 benches/power_sweep.py
+
+# once, outside CI: the common ground inductance that the package bench tolerates, into doc/ground-sweep.md
+ground-sweep: netlists layout
+	python3 benches/ground_sweep.py
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ Vtian VBP_OTA VBP dc 0 ac {tian_v}
 Itian 0 VBP dc 0 ac {tian_i}
 Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
 Xdecap VDD 0 VDD 0 lna_decap
+Cplate_vssb 0 0 70f
 Cwire_in IN 0 15f
 Cwire_vrep VREP 0 10f
 Cwire_ibn IBN 0 20f

@@ -33,6 +33,7 @@ Cwire_vbp VBP 0 10f
 Xota VREP VBP VTAIL VDD 0 lna_ota
 Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
 Xdecap VDD 0 VDD 0 lna_decap
+Cplate_vssb 0 0 70f
 Cwire_in IN 0 15f
 Cwire_vrep VREP 0 10f
 Cwire_ibn IBN 0 20f

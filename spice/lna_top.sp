@@ -17,6 +17,9 @@ Xbias TRIM2 TRIM1 TRIM0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD VSS lna_bias
 * core's ground pins. Each pair is decoupled on chip to itself alone.
 Xdecap VDD VSS VDDB VSSB lna_decap
 
+* the buffer decoupling's metal3 bottom plates over the core's substrate, estimated
+Cplate_vssb VSSB VSS 70f
+
 * bias and loop routes, estimated
 Cwire_in IN VSS 15f
 Cwire_vrep VREP VSS 10f

@@ -90,3 +90,11 @@ C {sky130_fd_pr/res_generic_po.sym} 500 1020 0 0 {name=RTIE W=1 L=2 model=res_ge
 C {lab_pin.sym} 500 990 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 1050 0 1 {name=l40 sig_type=std_logic lab=VSSB}
 T {100 ohm ground tie} 450 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 940 1020 0 0 {name=DTIEA model=diode_pw2nd_05v5 area=25 perim=40 spiceprefix=X}
+C {lab_pin.sym} 940 1050 0 1 {name=l41 sig_type=std_logic lab=VSSB}
+C {lab_pin.sym} 940 990 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {VSSB above VSS} 890 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1380 1020 0 0 {name=DTIEB model=diode_pw2nd_05v5 area=25 perim=40 spiceprefix=X}
+C {lab_pin.sym} 1380 1050 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 990 0 1 {name=l44 sig_type=std_logic lab=VSSB}
+T {VSS above VSSB} 1330 1090 0 0 0.2 0.2 {}

@@ -31,5 +31,10 @@ s.poly("RDB", 20, 0.42, "DBUF", "VSSB", "1 ohm, damps the buffer's decoupling")
 # two rail domains against each other, which takes K below 1 between 13 and 17 GHz without it.
 s.poly("RTIE", 1, 2, "VSS", "VSSB", "100 ohm ground tie")
 
+# Anti-parallel diodes clamp a discharge between the two grounds, which the tie alone cannot
+# carry. DTIEB's anode is the substrate; DTIEA sits in an isolated p-well on VSSB.
+s.diode("DTIEA", 25, 40, "VSSB", "VSS", "VSSB above VSS")
+s.diode("DTIEB", 25, 40, "VSS", "VSSB", "VSS above VSSB")
+
 s.write(HERE / "lna_decap.sch", "Supply decoupling and ground tie")
 symbol(HERE / "lna_decap.sym", PORTS, left=2)

@@ -60,6 +60,14 @@ class Sheet:
         self.lab(x, y + 30, m)
         self.note(x - 50, y + 70, note)
 
+    def diode(self, name, area, perim, anode, cathode, note):
+        x, y = self.slot()
+        self.lines.append(f"C {{sky130_fd_pr/diode.sym}} {x} {y} 0 0 {{name={name} model=diode_pw2nd_05v5 "
+                          f"area={area} perim={perim} spiceprefix=X}}")
+        self.lab(x, y + 30, anode)
+        self.lab(x, y - 30, cathode)
+        self.note(x - 50, y + 70, note)
+
     def cap(self, name, W, L, c0, c1, note):
         x, y = self.slot()
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
