@@ -71,14 +71,9 @@ def stable_margin(copy, corner):
                np.min(band_values(network.f, mu, STABILITY_BAND, "mu")))
 
 
-def largest(copy, corner, one_pair):
-    """Bisection on the common inductance, assuming one crossing of K or mu through 1."""
-    deck = DECK.read_text()
-
-    def margin(common_ph):
-        (WORK / "package.sp").write_text(variant(deck, common_ph, one_pair))
-        return stable_margin(copy, corner)
-
+def largest(margin):
+    """The largest inductance (pH) with margin above 1, by bisection, which assumes that K or mu
+    crosses 1 once; None where it is below 1 with none added. Also the margin with none added."""
     at_zero = margin(0)
     if at_zero <= 1:
         return None, at_zero
@@ -92,6 +87,16 @@ def largest(copy, corner, one_pair):
         else:
             high = middle
     return low, at_zero
+
+
+def package_margin(copy, corner, one_pair):
+    deck = DECK.read_text()
+
+    def margin(common_ph):
+        (WORK / "package.sp").write_text(variant(deck, common_ph, one_pair))
+        return stable_margin(copy, corner)
+
+    return margin
 
 
 def cell(found):
@@ -115,8 +120,8 @@ def main():
 
     lines = ["| Corner | One rail pair | Buffer on its own rail pair |", "|---|---|---|"]
     for corner in dict.fromkeys(("tt", worst)):
-        before = largest(copy, corner, True)
-        after = largest(copy, corner, False)
+        before = largest(package_margin(copy, corner, True))
+        after = largest(package_margin(copy, corner, False))
         lines.append(f"| {corner} | {cell(before)} | {cell(after)} |")
 
     text = [

@@ -1,0 +1,55 @@
+"""The ground sweep's deck edit and its search, on the package bench and on made-up margins."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("ground_sweep", ROOT / "benches/ground_sweep.py")
+ground_sweep = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ground_sweep)
+
+DECK = (ROOT / "benches/package.sp").read_text()
+
+
+def elements(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1].isalpha()}
+
+
+def test_every_ground_pin_lands_on_the_common_inductance():
+    found = elements(ground_sweep.variant(DECK, 120, False))
+    pins = [name for name in found if name.startswith("Rvss")]
+    assert len(pins) == 4 and all(found[name][1] == "board" for name in pins)
+    assert found["Lcommon"] == ["board", "0", "120p"]
+    # supply pins, ports and the buffer's rails are left as they are
+    assert found["Rvdd"][1] == "SUPPLY" and found["R1"][1] == "p1"
+    assert found["Xdut"][-3:] == ["VDDB", "VSSB", "lna_top"]
+
+
+def test_no_inductance_is_a_short_and_one_pair_joins_the_rails():
+    found = elements(ground_sweep.variant(DECK, 0, True))
+    assert "Lcommon" not in found and found["Vcommon"] == ["board", "0", "0"]
+    assert found["Xdut"][-3:] == ["VDD", "VSS", "lna_top"]
+    assert found["Lvssb"][0] == "VSS" and found["Lvddb"][0] == "VDD" and found["Cpad2"][1] == "VSS"
+
+
+def test_a_deck_without_its_four_ground_pins_fails():
+    with pytest.raises(SystemExit):
+        ground_sweep.variant(DECK.replace("Rvss3 vss3 0 {rpin}\n", ""), 100, False)
+    with pytest.raises(SystemExit):
+        ground_sweep.variant(DECK.replace("Rvss1 vss1 0", "Rvss1 vss1 SUPPLY"), 100, False)
+
+
+@pytest.mark.parametrize("crossing", [37.0, 400.0, 1234.0])
+def test_the_search_finds_the_crossing_within_a_step(crossing):
+    found, at_zero = ground_sweep.largest(lambda ph: 2.0 - ph / crossing)
+    assert at_zero == 2.0
+    assert crossing - ground_sweep.STEP_PH <= found <= crossing
+
+
+def test_unstable_at_zero_and_stable_everywhere_are_told_apart():
+    assert ground_sweep.largest(lambda ph: 0.9 - ph) == (None, 0.9)
+    assert ground_sweep.largest(lambda ph: 1.5)[0] == ground_sweep.LARGEST_PH
