@@ -1,5 +1,6 @@
 """The largest common ground inductance that keeps K and mu above 1, before and after the buffer's
-own rail pair, on the package bench.
+own rail pair, on the package bench, and one wide sweep of the package bench with the estimated
+gate, contact and route resistances and route inductances added.
 
 Generated output: doc/ground-sweep.md, rewritten by each run of `make ground-sweep`.
 """
@@ -11,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from anthem_reuse.sparam import STABILITY_BAND, band_values, read_network, stability
+import gate_resistance
+from anthem_reuse.sparam import (BAND, STABILITY_BAND, WIDE_STABILITY_BAND, band_values, db20,
+                                 read_network, read_noise_figure, stability)
 from record import write
 
 CONFIG = Path("signoff/lna.toml")
@@ -23,6 +26,18 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # inductances in pH; the search stops at the step below
 LARGEST_PH = 2000
 STEP_PH = 5
+
+# Routes that the leaves do not hold, until the macro is drawn: about 0.8 pH and 10 mohm a micron
+# of 5 um metal4 over the substrate, on lengths read from the leaves' sizes. Each entry is the
+# instance, its pin, the length in um.
+ROUTES = (("Xfeedback", "OUT1", 40), ("Xfeedback", "GN", 40), ("Xbuffer", "OUT1", 60),
+          ("Xbuffer", "RFOUT", 80))
+ROUTE_PH_UM = 0.8
+ROUTE_OHM_UM = 0.01
+# from each pin to its leaf, on wider rails
+RAIL_PH = 150
+RAIL_OHM = 0.3
+WIDE_TOP = 40e9
 
 
 def variant(deck, common_ph, one_pair):
@@ -99,6 +114,87 @@ def package_margin(copy, corner, one_pair):
     return margin
 
 
+def with_routes(core):
+    """lna_core with each route of ROUTES in series with its pin, as an inductor and a resistor."""
+    lines = core.splitlines()
+    added = []
+    for instance, pin, length in ROUTES:
+        index = next((k for k, line in enumerate(lines) if line.split()[:1] == [instance]), None)
+        if index is None:
+            sys.exit(f"lna_core: no instance {instance}")
+        words = lines[index].split()
+        if words[1:-1].count(pin) != 1:
+            sys.exit(f"lna_core: {instance} has no single pin on {pin}")
+        inner = f"{pin}_{instance[1:].lower()}"
+        words[words.index(pin, 1)] = inner
+        lines[index] = " ".join(words)
+        added += [f"Lroute_{inner} {pin} {inner}_l {length * ROUTE_PH_UM:g}p",
+                  f"Rroute_{inner} {inner}_l {inner} {length * ROUTE_OHM_UM:g}"]
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return "\n".join(lines[:end] + ["* routes, estimated"] + added + lines[end:]) + "\n"
+
+
+def absolute_includes(text, folder):
+    return re.sub(r"^\.include (\S+)", lambda m: f".include {(folder / m.group(1)).resolve()}", text,
+                  flags=re.M)
+
+
+def wide_deck(deck, top):
+    """The package deck on the routed lna_top, with each pin's route added, swept to WIDE_TOP."""
+    deck = deck.replace("../spice/lna_top.sp", str(top.resolve()))
+    deck, count = re.subn(r"^\.param lground=(\S+) lsupply=(\S+) rpin=(\S+)$",
+                          f".param lground={{\\1+{RAIL_PH}p}} lsupply={{\\2+{RAIL_PH}p}} rpin={{\\3+{RAIL_OHM}}}",
+                          deck, flags=re.M)
+    if count != 1:
+        sys.exit(f"{DECK}: no .param line with lground, lsupply and rpin")
+    deck, count = re.subn(r"^ac lin (\d+) 0\.1G 20G$", f"ac lin {round((WIDE_TOP - 0.1e9) / 10e6) + 1} 0.1G 40G",
+                          deck, flags=re.M)
+    if count != 2:
+        sys.exit(f"{DECK}: expected two AC sweeps to 20 GHz")
+    return deck
+
+
+def extracted():
+    texts = {}
+    for cell in gate_resistance.CELLS:
+        subprocess.run(["signoff", "extract", f"signoff/{cell}.toml", cell], check=True, capture_output=True)
+        texts[cell] = Path(f"build/extracted/{cell}.spice").read_text()
+    return texts
+
+
+def wide_sweep(corner, texts):
+    """K and mu over the three bands, S21 and NF, with every estimate in, at one corner."""
+    table = gate_resistance.estimates(gate_resistance.kit_figures(gate_resistance.rescap_file(corner)))
+    netlists = {}
+    for cell, text in texts.items():
+        netlists[cell] = WORK / f"{cell}.spice"
+        netlists[cell].write_text(gate_resistance.with_estimates(text, cell, table))
+
+    spice = Path("spice")
+    (WORK / "lna_core.sp").write_text(absolute_includes(with_routes((spice / "lna_core.sp").read_text()), spice))
+    top = absolute_includes((spice / "lna_top.sp").read_text(), spice)
+    top = top.replace(str((spice / "lna_core.sp").resolve()), str((WORK / "lna_core.sp").resolve()))
+    (WORK / "lna_top.sp").write_text(top)
+    (WORK / "package.sp").write_text(wide_deck(DECK.read_text(), WORK / "lna_top.sp"))
+
+    copy = WORK / "lna_wide.toml"
+    copy.write_text(gate_resistance.config_copy(config_copy(), netlists))
+    result = subprocess.run(["signoff", "sim", str(copy), "package", "--corner", corner],
+                            capture_output=True, text=True)
+    folder = Path(f"build/signoff/{copy.stem}.sim.package/spec/package/{corner}")
+    if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
+        sys.exit(f"signoff sim {copy} package at {corner} failed:\n{result.stdout}\n{result.stderr}")
+    network = read_network(folder)
+    k, mu, _ = stability(network)
+    found = {}
+    for band in (STABILITY_BAND, WIDE_STABILITY_BAND, (0.1e9, WIDE_TOP)):
+        found[band[1]] = (np.min(band_values(network.f, k, band, "K")),
+                          np.min(band_values(network.f, mu, band, "mu")))
+    s21 = band_values(network.f, db20(network.s[:, 1, 0]), BAND, "S21")
+    frequency, nf = read_noise_figure(folder)
+    return found, float(np.min(s21)), float(np.max(band_values(frequency, nf, BAND, "NF")))
+
+
 def cell(found):
     value, at_zero = found
     if value is None:
@@ -124,6 +220,15 @@ def main():
         after = largest(package_margin(copy, corner, False))
         lines.append(f"| {corner} | {cell(before)} | {cell(after)} |")
 
+    texts = extracted()
+    wide = ["| Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |",
+            "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        bands, s21, nf = wide_sweep(corner, texts)
+        wide.append(f"| {corner} | " + " | ".join(f"{k:.2f}, {mu:.2f}" for k, mu in bands.values())
+                    + f" | {s21:.2f} | {nf:.2f} |")
+
+    routes = ", ".join(f"{pin} at {instance[1:].lower()} {length} um" for instance, pin, length in ROUTES)
     text = [
         "# Common ground inductance",
         "",
@@ -137,6 +242,17 @@ def main():
         f"{margins[worst]:.2f}).",
         "",
         *lines,
+        "",
+        "## With the estimated resistances and route inductances",
+        "",
+        "The same package bench, swept to 40 GHz, with every gate, contact and local-metal",
+        "resistance of the drawn leaves that `make gate-resistance` estimates at the corner, and with",
+        f"routes between the leaves ({routes}) at {ROUTE_PH_UM} pH and {ROUTE_OHM_UM * 1000:g} mohm a",
+        f"micron, and {RAIL_PH} pH and {RAIL_OHM} ohm more in series with every pin for the rails from",
+        "the pins to the leaves. The lengths are read from the leaves' sizes, since the routes are not",
+        "drawn yet. K and mu are the least over 0.1 GHz to each top.",
+        "",
+        *wide,
     ]
     return write(OUTPUT, text)
 

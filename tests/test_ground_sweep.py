@@ -53,3 +53,31 @@ def test_the_search_finds_the_crossing_within_a_step(crossing):
 def test_unstable_at_zero_and_stable_everywhere_are_told_apart():
     assert ground_sweep.largest(lambda ph: 0.9 - ph) == (None, 0.9)
     assert ground_sweep.largest(lambda ph: 1.5)[0] == ground_sweep.LARGEST_PH
+
+
+def test_each_route_goes_in_series_with_its_own_pin():
+    core = (ROOT / "spice/lna_core.sp").read_text()
+    routed = ground_sweep.with_routes(core)
+    found = elements(routed)
+    assert found["Xfeedback"][:2] == ["OUT1_feedback", "GN_feedback"]
+    assert found["Xbuffer"][:2] == ["OUT1_buffer", "RFOUT_buffer"]
+    assert found["Lroute_OUT1_buffer"] == ["OUT1", "OUT1_buffer_l", "48p"]
+    assert found["Rroute_OUT1_buffer"] == ["OUT1_buffer_l", "OUT1_buffer", "0.6"]
+    assert routed.index("Lroute_") < routed.lower().index(".ends lna_core")
+    # the input stage keeps OUT1 itself
+    assert found["Xinput"][3] == "OUT1"
+
+
+def test_a_route_on_a_missing_pin_fails():
+    core = (ROOT / "spice/lna_core.sp").read_text().replace("Xbuffer OUT1 RFOUT", "Xbuffer OUT2 RFOUT")
+    with pytest.raises(SystemExit):
+        ground_sweep.with_routes(core)
+
+
+def test_the_wide_deck_adds_the_rails_and_reaches_40_ghz(tmp_path):
+    deck = ground_sweep.wide_deck(DECK, tmp_path / "lna_top.sp")
+    assert ".param lground={0.5n+150p} lsupply={1n+150p} rpin={50m+0.3}" in deck
+    assert deck.count("ac lin 3991 0.1G 40G") == 2
+    assert str(tmp_path / "lna_top.sp") in deck
+    with pytest.raises(SystemExit):
+        ground_sweep.wide_deck(DECK.replace("ac lin 1991 0.1G 20G", "ac dec 100 0.1G 20G"), tmp_path)
