@@ -50,7 +50,7 @@ check: netlists layout
 crossings: netlists layout
 	python3 benches/crossings.py
 
-# once, outside CI: the estimated gate resistance of M1 and M3 added, into doc/gate-resistance.md
+# once, outside CI: every estimated gate and contact resistance added, into doc/gate-resistance.md
 gate-resistance: netlists layout
 	python3 benches/gate_resistance.py
 

@@ -1,6 +1,7 @@
 """The gate-resistance run's netlist edit, on a made-up extracted stack."""
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -51,3 +52,127 @@ def test_the_configuration_copy_needs_the_input_layout_block():
     assert 'schematic = "build/gate_resistance/lna_input.spice"' in copy and 'layout = ""' in copy
     with pytest.raises(SystemExit):
         gate_resistance.config_copy("x = 1\n")
+
+
+# every estimate: figures and the netlist edit
+
+HIGH = {"rdn": 128.4, "rdp": 218.7, "rp1": 53.52, "rl1": 14.02, "rm1": 0.139, "rm2": 0.139,
+        "rm3": 0.0533, "rcn": 296.1, "rcp": 789.0, "rcp1": 213.88, "rcl1": 18.61, "rcvia": 11.85,
+        "rcvia2": 6.623, "rcvia3": 6.623}
+
+
+def only(**figures):
+    return {name: figures.get(name, 0.0) for name in HIGH}
+
+
+def device(name):
+    return next(d for d in gate_resistance.DEVICES if d.name == name)
+
+
+def test_a_line_fed_at_one_end_is_a_third_and_at_its_centre_a_sixth():
+    assert gate_resistance.spread(1.0, (0.0, 1.0), (0.0, 0.0)) == pytest.approx(1 / 3)
+    assert gate_resistance.spread(1.0, (-1.0, 1.0), (0.0, 0.0)) == pytest.approx(1 / 6)
+    assert gate_resistance.spread(1.0, (-1.0, 1.0), (-1.0, 1.0)) == 0
+
+
+def test_cuts_follow_the_kit_pitch():
+    assert gate_resistance.cuts((-1.785, 1.785), *gate_resistance.LICON) == 11
+    assert gate_resistance.cuts((-1.69, 1.69), *gate_resistance.MCON) == 9
+    assert gate_resistance.cuts((0.0, 0.17), *gate_resistance.LICON) == 1
+    with pytest.raises(ValueError):
+        gate_resistance.cuts((0.0, 0.1), *gate_resistance.LICON)
+
+
+def test_m3_source_licons_by_hand():
+    # 33 columns of 11 p+ licons at 789 ohm
+    m3 = device("M3")
+    assert gate_resistance.terminal_ohm(m3, m3.source, only(rcp=789.0)) == pytest.approx(789 / 11 / 33)
+    # and the M3 drains: four licons a column, 32 columns
+    assert gate_resistance.terminal_ohm(m3, m3.drain, only(rcp=789.0)) == pytest.approx(789 / 4 / 32)
+
+
+def test_a_gate_finger_at_the_high_corner():
+    m1 = device("M1")
+    finger, whole = gate_resistance.gate_ohm(m1, HIGH)
+    assert finger == pytest.approx(53.52 * 4 / 0.15 / 12 + (213.88 + 18.61) / 2)
+    assert whole == pytest.approx(finger / 64 + gate_resistance.feed_ohm(m1.feed, HIGH))
+    assert 3.5 < whole < 4.5
+
+
+def kit_file(tmp_path, drop=None, value=None):
+    lines = [".param"]
+    for name, figure in HIGH.items():
+        if name == drop:
+            continue
+        lines.append(f"+ {name}={value if value and name == 'rcn' else figure}")
+    path = tmp_path / "res_high__cap_high.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_kit_figures_are_read(tmp_path):
+    assert gate_resistance.kit_figures(kit_file(tmp_path)) == pytest.approx(HIGH)
+
+
+@pytest.mark.parametrize("drop, value", [("rcp1", None), (None, "abc"), (None, "-5")])
+def test_a_missing_or_garbled_kit_figure_fails(tmp_path, drop, value):
+    with pytest.raises(SystemExit):
+        gate_resistance.kit_figures(kit_file(tmp_path, drop, value))
+
+
+def test_a_missing_kit_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        gate_resistance.kit_figures(tmp_path / "none.spice")
+
+
+def follower(fingers=24):
+    lines = [".subckt lna_buffer OUT1 RFOUT VBBUF VNSINK VDD VSS"]
+    for k in range(fingers):
+        # extraction writes either end first
+        ends = ("RFOUT", "VDD") if k % 2 else ("VDD", "RFOUT")
+        lines.append(f"X{k} {ends[0]} gate {ends[1]} RFOUT sky130_fd_pr__nfet_01v8 w=5 l=0.15")
+    for k in range(200):
+        lines.append(f"X{100 + k} RFOUT VNSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1")
+    lines += ["X400 VBBUF x1 VSS sky130_fd_pr__res_high_po_0p35 l=25", ".ends lna_buffer"]
+    return "\n".join(lines)
+
+
+def test_every_finger_takes_its_drain_and_source_resistors():
+    table = gate_resistance.estimates(HIGH)
+    text = gate_resistance.with_estimates(follower(), "lna_buffer", table)
+    sf2 = table["SF2"]
+    drains = [float(line.split()[3]) for line in text.splitlines() if re.match(r"Rd_SF2_d\d", line)]
+    sources = [line.split() for line in text.splitlines() if re.match(r"Rs_SF2_s\d", line)]
+    assert len(drains) == 24 and len(sources) == 24
+    assert 1 / sum(1 / ohm for ohm in drains) == pytest.approx(sf2["drain"], rel=1e-3)
+    assert all(words[1] == "RFOUT" for words in sources)
+    # the body stays on RFOUT, and either orientation keeps its drain on VDD
+    assert "X0 SF2_d1 gate_finger1 SF2_s1 RFOUT" in text
+    assert "X1 SF2_s2 gate_finger2 SF2_d2 RFOUT" in text
+    assert f"Rfeed_gate gate gate_feed {sf2['feed']:.4g}" in text
+    assert sum(1 for line in text.splitlines() if line.startswith("Rd_SF2_sink_d")) == 200
+    assert "X400 VBBUF x1 VSS" in text
+
+
+def test_a_finger_on_another_net_is_not_counted():
+    broken = follower().replace("X3 RFOUT gate VDD", "X3 RFOUT gate VSS")
+    with pytest.raises(SystemExit):
+        gate_resistance.with_estimates(broken, "lna_buffer", gate_resistance.estimates(HIGH))
+
+
+def test_the_sink_is_not_taken_for_the_follower():
+    roles = {}
+    assert gate_resistance.role("onoise_r.xdut.xcore.xbuffer.rd_sf2_sink_d3", roles) == "SF2 sink contacts"
+    assert gate_resistance.role("onoise_r.xdut.xcore.xbuffer.rs_sf2_s3", roles) == "SF2 contacts"
+    assert gate_resistance.role("onoise_r.xdut.xcore.xinput.rg_gn_finger7", roles) == "M1 gate resistance"
+    assert gate_resistance.role("onoise_r.xdut.rlg", roles) == "Lg loss"
+
+
+def test_the_configuration_copy_takes_every_leaf():
+    blocks = "".join(f'[[cell]]\nname = "{cell}"\nlayout = "build/layout/{{cell}}.gds"\n'
+                     for cell in ("lna_input", "lna_buffer"))
+    copy = gate_resistance.config_copy(blocks, {"lna_input": "a.spice", "lna_buffer": "b.spice"})
+    assert 'schematic = "a.spice"' in copy and 'schematic = "b.spice"' in copy
+    assert "build/layout" not in copy
+    with pytest.raises(SystemExit):
+        gate_resistance.config_copy(blocks, {"lna_feedback": "c.spice"})
