@@ -126,7 +126,7 @@ foreach yb [list [dict get $m1 ytop] [dict get $m1 ybot]] {
 set vsscols [concat 0 [span 1 67 2] 68]
 set nxcols [concat [span 2 32 2] [span 36 66 2]]
 foreach i $vsscols {column [column_x $m1 $i] $y1 -1.865 1.865 -1.69 1.69}
-foreach i $nxcols {column [column_x $m1 $i] $y1 -1.525 1.525 0.9 1.2}
+foreach i $nxcols {column [column_x $m1 $i] $y1 -1.865 1.865 -1.69 1.69}
 column 0 $y1 -1.525 1.525 0.1 0.6
 
 # M1 straps: NX above the centre, VSS below
@@ -145,7 +145,7 @@ cut via2 9.33 -0.95 18.54 0.32
 
 # M2 halves: NX on the even columns, OUT1 on the odd ones
 foreach d [list $m2a $m2b] {
-    foreach i [span 0 32 2] {column [column_x $d $i] $y2 -1.865 1.865 -1.15 -0.85}
+    foreach i [span 0 32 2] {column [column_x $d $i] $y2 -1.865 1.865 -1.69 1.69}
     foreach i [span 1 31 2] {column [column_x $d $i] $y2 -0.845 1.185 0.5 0.8}
     set x1 [expr {[column_x $d 0] - 0.3}]
     set x2 [expr {[column_x $d 32] + 0.3}]
@@ -240,7 +240,12 @@ set yt [dict get $m2a ytop]
 rect metal2 -19.5 [expr {$yb - 0.18}] 17.1 [expr {$yb + 0.18}]
 rect metal2 -19.5 [expr {$yt - 0.18}] 17.1 [expr {$yt + 0.18}]
 rect metal2 -19.5 [expr {$yb - 0.18}] -19.1 [expr {$yt + 0.18}]
-stack -19.3 7.3 4 2
+# VCAS is M2's AC ground through Ccas, so the joint to metal4 takes arrays of via2 and via3
+rect metal2 -20.2 6.2 -19.1 8.0
+rect metal3 -20.2 6.2 -19.0 8.0
+rect metal4 -20.2 6.2 -19.0 8.0
+rect via2 -20.1 6.3 -19.2 7.9
+rect via3 -20.1 6.3 -19.1 7.9
 
 # GP: the top bar straight onto Cp's plates, the bottom bar from both row ends
 foreach i [span 1 63 2] {

@@ -22,7 +22,7 @@ set odd [span 1 $fingers 2]
 set xl [expr {[column_x $m1 0] - 0.3}]
 
 # M1R: NXR on the even columns under its strap, VSS on the odd ones
-foreach i $even {column [column_x $m1 $i] $y1 -1.525 1.525 0.9 1.2}
+foreach i $even {column [column_x $m1 $i] $y1 -1.865 1.865 -1.69 1.69}
 foreach i $odd {column [column_x $m1 $i] $y1 -1.865 1.865 -1.69 1.69}
 rect metal2 $xl [expr {$y1 + 0.8}] 24.0 [expr {$y1 + 1.3}]
 colvias $m1 [expr {$y1 + 1.05}] $even 0.26
@@ -30,7 +30,7 @@ rect metal2 17.2 [expr {$y1 - 1.75}] 24.0 [expr {$y1 - 0.45}]
 colvias $m1 [expr {$y1 - 1.1}] $odd
 
 # M2R: NXR on the even columns, VREP on the odd ones
-foreach i $even {column [column_x $m2 $i] $y2 -1.865 1.865 -1.15 -0.85}
+foreach i $even {column [column_x $m2 $i] $y2 -1.865 1.865 -1.69 1.69}
 foreach i $odd {column [column_x $m2 $i] $y2 -0.845 1.185 0.5 0.8}
 rect metal2 $xl [expr {$y2 - 1.25}] 24.0 [expr {$y2 - 0.75}]
 colvias $m2 [expr {$y2 - 1.0}] $even 0.26
