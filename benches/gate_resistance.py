@@ -434,9 +434,14 @@ def element_roles(netlist_paths):
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
             part = f"{cell}, other"
             if "fet" in model:
+                # an edited finger names its device in its inner drain and source nodes
+                tags = {re.sub(r"_[ds]\d+$", "", word) for word in (words[1], words[3])}
                 for device in DEVICES:
                     gate = words[2].split("_finger")[0]
-                    if device.cell == cell and gate == device.gate and device.model in model:
+                    ends = {words[1], words[3]}
+                    if (device.cell == cell and gate == device.gate and device.model in model
+                            and (device.name.replace(" ", "_") in tags
+                                 or ends <= {device.drain.net, device.source.net})):
                         part = device.name
             elif cell == "lna_feedback" and "res_high_po_2p85" in model:
                 part = "RF"

@@ -176,3 +176,15 @@ def test_the_configuration_copy_takes_every_leaf():
     assert "build/layout" not in copy
     with pytest.raises(SystemExit):
         gate_resistance.config_copy(blocks, {"lna_feedback": "c.spice"})
+
+
+def test_the_cascode_is_not_taken_for_the_bias_cascode(tmp_path):
+    path = tmp_path / "lna_input.spice"
+    path.write_text(".subckt lna_input IN GN GP OUT1 IBN VBN VBP VCAS VDD VSS\n"
+                    "X1 M2_d1 VCAS_finger1 M2_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+                    "X2 M2D_d1 VCAS M2D_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+                    "X3 IBN VCAS nxd VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends lna_input\n")
+    roles = gate_resistance.element_roles({"lna_input": path})
+    assert roles[("lna_input", "x1")] == "M2"
+    assert roles[("lna_input", "x2")] == "M2D"
+    assert roles[("lna_input", "x3")] == "M2D"

@@ -76,12 +76,12 @@ C {lab_pin.sym} 1400 410 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 380 0 0 {name=l38 sig_type=std_logic lab=NST}
 C {lab_pin.sym} 1400 380 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {kick pulls VPG down, off once VNG rises} 1330 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 380 0 0 {name=MPB L=2 W=192 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 380 0 0 {name=MPB L=2 W=224 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 350 0 1 {name=l40 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1840 410 0 1 {name=l41 sig_type=std_logic lab=IBN}
 C {lab_pin.sym} 1800 380 0 0 {name=l42 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 1840 380 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {12 units, base} 1770 450 0 0 0.2 0.2 {}
+T {14 units, base} 1770 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 380 0 0 {name=MPT2 L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 350 0 1 {name=l44 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2280 410 0 1 {name=l45 sig_type=std_logic lab=IBN}
@@ -99,8 +99,8 @@ C {lab_pin.sym} 520 670 0 1 {name=l52 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 520 730 0 1 {name=l53 sig_type=std_logic lab=IBN}
 C {lab_pin.sym} 480 700 0 0 {name=l54 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 520 700 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {1 unit, TRIM0, 6.25 % step} 450 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 700 0 0 {name=MWB L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 unit, TRIM0, 5.6 % step} 450 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 700 0 0 {name=MWB L=0.15 W=112 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 670 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 730 0 1 {name=l57 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 920 700 0 0 {name=l58 sig_type=std_logic lab=VSS}
@@ -160,13 +160,13 @@ C {lab_pin.sym} 2280 1050 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2240 1020 0 0 {name=l94 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 2280 1020 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {inverter} 2210 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1340 0 0 {name=MPC L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1340 0 0 {name=MPC L=2 W=68 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1310 0 1 {name=l96 sig_type=std_logic lab=SCAS}
 C {lab_pin.sym} 80 1370 0 1 {name=l97 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 40 1340 0 0 {name=l98 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 80 1340 0 1 {name=l99 sig_type=std_logic lab=VDD}
-T {4 units, 55 uA} 10 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1340 0 0 {name=MWCAS L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4.25 units, 59 uA} 10 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1340 0 0 {name=MWCAS L=0.15 W=34 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1310 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1370 0 1 {name=l101 sig_type=std_logic lab=SCAS}
 C {lab_pin.sym} 480 1340 0 0 {name=l102 sig_type=std_logic lab=VSS}

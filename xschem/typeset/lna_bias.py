@@ -29,14 +29,14 @@ s.mos("p", "MS1", 0.42, 10, 1, "NST", "VSS", "VDD", "VDD", "weak pull-up, L 20 h
 s.mos("n", "MS2", 1, 1, 1, "NST", "VNG", "VSS", "VSS", "senses core current")
 s.mos("n", "MS3", 1, 1, 1, "VPG", "NST", "VSS", "VSS", "kick pulls VPG down, off once VNG rises")
 
-# trimmed IBN mirror, (12 + code) units
-s.mos("p", "MPB", 24 * pw, pl, 24, "IBN", "VPG", "SB", "VDD", "12 units, base")
+# trimmed IBN mirror, (14 + code) units
+s.mos("p", "MPB", 28 * pw, pl, 28, "IBN", "VPG", "SB", "VDD", "14 units, base")
 s.mos("p", "MPT2", 8 * pw, pl, 8, "IBN", "VPG", "S2", "VDD", "4 units, TRIM2")
 s.mos("p", "MPT1", 4 * pw, pl, 4, "IBN", "VPG", "S1", "VDD", "2 units, TRIM1")
-s.mos("p", "MPT0", 2 * pw, pl, 2, "IBN", "VPG", "S0", "VDD", "1 unit, TRIM0, 6.25 % step")
+s.mos("p", "MPT0", 2 * pw, pl, 2, "IBN", "VPG", "S0", "VDD", "1 unit, TRIM0, 5.6 % step")
 
 # source switches, 8 um a unit so every unit sees the same drop
-s.mos("p", "MWB", 96, 0.15, 24, "SB", "VSS", "VDD", "VDD", "always on, matches the switch drop")
+s.mos("p", "MWB", 112, 0.15, 28, "SB", "VSS", "VDD", "VDD", "always on, matches the switch drop")
 s.mos("p", "MW2", 32, 0.15, 8, "S2", "TRIM2B", "VDD", "VDD", "TRIM2 switch")
 s.mos("p", "MW1", 16, 0.15, 4, "S1", "TRIM1B", "VDD", "VDD", "TRIM1 switch")
 s.mos("p", "MW0", 8, 0.15, 2, "S0", "TRIM0B", "VDD", "VDD", "TRIM0 switch")
@@ -47,8 +47,8 @@ for bit in "210":
     s.mos("n", f"MIN{bit}", 0.5, 0.15, 1, f"TRIM{bit}B", f"TRIM{bit}", "VSS", "VSS", "inverter")
 
 # cascode bias
-s.mos("p", "MPC", 8 * pw, pl, 8, "VCAS", "VPG", "SCAS", "VDD", "4 units, 55 uA")
-s.mos("p", "MWCAS", 32, 0.15, 8, "SCAS", "VSS", "VDD", "VDD", "copy of the trim switch drop")
+s.mos("p", "MPC", 68, pl, 8, "VCAS", "VPG", "SCAS", "VDD", "4.25 units, 59 uA")
+s.mos("p", "MWCAS", 34, 0.15, 8, "SCAS", "VSS", "VDD", "VDD", "copy of the trim switch drop")
 s.mos("n", "MC2", 2, 0.15, 1, "VCAS", "VCAS", "NX", "VSS", "M2 at its current density")
 s.res("RX", 1, length(P["RX"], 1), "NX", "VSS", "VSS", "Vdsat of M1 plus 50 mV")
 s.cap("CCAS", 40, 40, "VCAS", "VSS", "3 pF decoupling")
