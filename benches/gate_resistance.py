@@ -525,7 +525,9 @@ def main():
         "resistance of a gate finger or of the contacts and local metal at a drain or source. The script",
         "estimates both from the drawn geometry and the kit's own sheet and contact figures, adds them",
         "finger by finger to the extracted lna_input, lna_feedback and lna_buffer, and runs the sparam",
-        "bench at every corner.",
+        "bench at every corner. The replica and the bias diode M1D with its cascode M2D take the stack's",
+        "own figures a finger, because they are drawn with the same columns, so that the mirror and the",
+        "replica loop see the same drops as the stack.",
         "",
         "## Estimates",
         "",
@@ -553,9 +555,9 @@ def main():
         text.append(f"| {device.name} | " + " | ".join(cells) + " |")
     text += [
         "",
-        "Two approximations are worth knowing. The model's own series resistance (rdsw) was fitted on",
-        "measured devices with their contacts, so part of the contact figure may be counted twice, and",
-        "the estimate leans pessimistic. A few fingers of M1 next to the cuts in its gate bars take",
+        "Two approximations are worth knowing. The models' own source and drain resistance (rdsw) comes",
+        "from measured devices, which had contacts of their own, so part of the contact figure may be",
+        "counted twice, and the estimate leans pessimistic. A few fingers of M1 next to the cuts in its gate bars take",
         "their gate through the poly bar from a neighbour, which is left out.",
         "",
         "## Results",
