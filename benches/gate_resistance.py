@@ -141,7 +141,7 @@ DEVICES = (
            Terminal("RFOUT", 12, Column(FULL_5, FULL_5, (0.5, 2.1), ("rcvia",) * 5),
                     strap=("rm2||rm3", 6.4, 1.8, 3, 1)),
            Feed((11.52, METAL1_BAR), 4, STACK, 2)),
-    Device("SF2 sink", "lna_buffer", "nfet", "VNSINK", 200, 2.0, 1.0,
+    Device("SF2 sink", "lna_buffer", "nfet", "nsg", 200, 2.0, 1.0,
            Terminal("RFOUT", 105, Column(FULL_2, FULL_2, (0.28, 0.72), ("rcvia",))),
            Terminal("VSS", 100, Column(FULL_2, FULL_2, (-0.72, -0.28), ("rcvia",)))),
     # The bias diode M1D with its cascode M2D, and lna_replica, draw their columns by the same

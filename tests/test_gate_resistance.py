@@ -126,14 +126,15 @@ def test_a_missing_kit_file_fails(tmp_path):
 
 
 def follower(fingers=24):
-    lines = [".subckt lna_buffer OUT1 RFOUT VBBUF VNSINK VDD VSS"]
+    lines = [".subckt lna_buffer OUT1 RFOUT VBBUF VNSINK VDD VSS VSUB"]
     for k in range(fingers):
         # extraction writes either end first
         ends = ("RFOUT", "VDD") if k % 2 else ("VDD", "RFOUT")
         lines.append(f"X{k} {ends[0]} gate {ends[1]} RFOUT sky130_fd_pr__nfet_01v8 w=5 l=0.15")
     for k in range(200):
-        lines.append(f"X{100 + k} RFOUT VNSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1")
-    lines += ["X400 VBBUF x1 VSS sky130_fd_pr__res_high_po_0p35 l=25", ".ends lna_buffer"]
+        lines.append(f"X{100 + k} RFOUT nsg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1")
+    lines += ["X400 VBBUF x1 VSUB sky130_fd_pr__res_high_po_0p35 l=25",
+              "X401 nsg VNSINK VSUB sky130_fd_pr__res_high_po_0p35 l=20", ".ends lna_buffer"]
     return "\n".join(lines)
 
 
@@ -151,7 +152,7 @@ def test_every_finger_takes_its_drain_and_source_resistors():
     assert "X1 SF2_s2 gate_finger2 SF2_d2 RFOUT" in text
     assert f"Rfeed_gate gate gate_feed {sf2['feed']:.4g}" in text
     assert sum(1 for line in text.splitlines() if line.startswith("Rd_SF2_sink_d")) == 200
-    assert "X400 VBBUF x1 VSS" in text
+    assert "X400 VBBUF x1 VSUB" in text and "X401 nsg VNSINK VSUB" in text
 
 
 def test_a_finger_on_another_net_is_not_counted():
