@@ -3,14 +3,12 @@
 .include ../build/lna_input.spice
 .include ../build/lna_feedback.spice
 .include ../build/lna_buffer.spice
+.include ../build/lna_bias.spice
 .param vdd=1.8
-.param ibias=221u
 
-* supply and bias, the stack's own supply current measured apart
+* supply, the stack's own supply current measured apart
 Vdd VDD 0 {vdd}
 Vstack VDD VDDS 0
-Ibn VDD IBN {ibias}
-Vcas VCAS 0 1.1
 
 * 50 ohm source through an off-chip coupling capacitor
 Vs src 0 dc 0 ac 1
@@ -19,8 +17,8 @@ Cac port IN 100p
 
 Xdut IN GN GP OUT1 IBN VBN VBP VCAS VDDS 0 lna_input
 
-* the followers as lna_core joins them: SF1 back into GN, SF2 into 50 ohm through the pad,
-* with SF2's well junction and the estimated routes between the leaves
+* the followers from their schematics, as lna_core joins them: SF1 back into GN, SF2 into 50 ohm
+* through the pad, with SF2's well junction and the estimated routes between the leaves
 Xfeedback OUT1 GN VBSF VNSINK VDD 0 lna_feedback
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 0 lna_buffer
 Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
@@ -31,19 +29,9 @@ Cpad RFOUT 0 100f
 Cout RFOUT load 100p
 Rload load 0 50
 
-* followers' bias, made by the kit's devices as in lna_bias, from legs of 58 and 16 units against
-* IBN's 256
-Insink VDD VNSINK {ibias*58/256}
-XMK1 VNSINK VNSINK 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK2 VNSINK VNSINK 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCNS VNSINK 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1
-Ivbias VDD VBBUF {ibias*16/256}
-XMV VBBUF NGV 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 VBSF VBBUF 0 sky130_fd_pr__res_high_po W=0.35 L=38.06 mult=1
-XR2 NGV VBSF 0 sky130_fd_pr__res_high_po W=0.35 L=137.74 mult=1
-XR3 0 NGV 0 sky130_fd_pr__res_high_po W=0.35 L=204.54 mult=1
-XCSF VBSF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCBUF VBBUF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* every bias from lna_bias itself, TRIM at code 4, so that IBN, VCAS and the followers' legs
+* track the corner as they do in the whole IP
+Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
 
 * The followers hang on OUT1 through their coupling capacitors, so nothing but the stack sets its
 * DC level. A servo on VBP holds it at VDD/2 in place of the replica loop, and its 0.16 Hz low-pass
