@@ -14,6 +14,14 @@ The repairs of rows 9 to 15 changed sizes, finger geometry and capacitor arrays,
 stage or bias scheme, so the architecture is the one that the plan's review read and no new
 review of it was made.
 
+Rows 16 to 20 come from the review of the signed-off drawn core and its model, and rows 21 to 25
+from the review of the plan's three later sections (the package, the low gain setting and the
+whole macro). Rows P1 to P6 come from one reviewer who read only the specification and a short
+plan of the package repair (the buffer's own rail pair, the isolated sink gate, the ground tie
+and the on-chip decoupling), with the figures of the short runs that led to it. That reviewer
+worked by hand and made no runs of the project's tools. Figures in rows 16 to P6 come from the
+drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -194,3 +202,139 @@ review of it was made.
        the drawn area (131.8 um2) and perimeter (47.36 um), about 48 fF at tt's bias. The area
        term is then counted twice, which errs on the safe side.
      - Row s21 and the printed S22 on the extracted buffer. lna_buffer's row buffer_gain.
+   * - 16
+     - Stability held only on an ideal ground. With VSS on the ports' ground through 100 pH, K
+       fell to 0.43 and mu to 0.80 near 10 GHz. On the package model with one rail pair, four
+       ground pins, two supply pins and 20 pF of on-chip decoupling, K was 0.75 at 8.1 GHz (tt).
+     - critical
+     - A bench ``package`` holds the package model. Short runs found the loop: the output
+       current leaves through SF2's drain, the decoupling closes it to VSS, and it returns
+       through M1's ground pins. The buffer now has its own rail pair (VDDB, VSSB, one pin
+       each, its sink in an isolated p-well), its sink's gate takes VNSINK through 20 kohm, a
+       100 ohm tie damps the core's rails, and lna_decap holds 19.8 pF (core) and 10.8 pF
+       (buffer) of MIM with 1 ohm each. The one rail pair was unstable at tt with no common
+       ground inductance; the split design keeps K and mu above 1 up to the inductance that
+       ``make ground-sweep`` records.
+     - Rows package_k, package_mu (0.1 to 10 GHz), package_k_20g and package_mu_20g at every
+       corner. Planted faults ``buffer_rails.patch`` and ``ground_tie.patch``. The record
+       "Common ground inductance". The notes "K below 1 on the package model with one rail
+       pair", "Buffer sink modulated by its own ground" and "The core's rails ringing on their
+       pins above the band".
+   * - 17
+     - The compression model reads the stack's curve from the same whole-IP transient that it
+       is held to, so a fault in the stack's path cannot show on model_compression.
+     - major
+     - Not repaired yet. The stack's curve from a block transient comes with the low gain
+       setting, which adds its own compression row. Listed in ``signoff/pending``.
+     - Open.
+   * - 18
+     - The noise margin at ff_hot was 0.26 dB extracted, and 0.09 dB with the gate resistance
+       of M1 and M3 alone. The other gates and every contact were not counted.
+     - major
+     - The gate, contact and local-metal resistance of M1, M2, M3, SF1, SF2 and both sinks is
+       estimated from the drawn geometry and each corner's kit figures and added finger by
+       finger. Three attempts followed: the cascode node's columns contacted over their height
+       with VCAS on via arrays, the stack's current up an eighth, and the VCAS leg raised to
+       4.25 units, where the model's offset windows stop it. The noise figure at ff_hot is
+       4.63 dB extracted and 5.54 dB with every estimate, against an aim of 4.7 dB, so the aim
+       is missed. With every estimate the least S21 at ss_cold is 7.18 dB, below the
+       specification's 8 dB, while the extracted leaves give 10.85 dB. The contact figures may
+       count part of the models' own rdsw a second time.
+     - Row nf on the extracted leaves. ``make gate-resistance`` and its record "Gate and
+       contact resistance". Both misses are listed in ``signoff/pending``. The notes
+       "Noise figure over 5 dB with the contact resistances counted", "Cascode bias held by the
+       offset windows" and "Resistance runs settling with SF2 off".
+   * - 19
+     - mu was least at 10 GHz, the top of the sweep, and still falling there.
+     - minor
+     - The package bench sweeps to 20 GHz in 10 MHz steps and its rows cover it. The ground
+       sweep's record sweeps to 40 GHz with every resistance estimate and estimated routes.
+     - Rows package_k_20g and package_mu_20g. The record "Common ground inductance".
+   * - 20
+     - Faults of use: an empty HOME made the Makefile write /.xschem, the install step had no
+       venv, ``make sim`` did not say where its Touchstone file lands, the grid missed the band
+       edges, "3 sigma" stood for mean plus 3 sigma, and lna_input's own bench loaded OUT1 with
+       a bare 100 fF and ideal bias.
+     - minor
+     - xschem runs with a HOME under build/ when HOME is empty, unset or not writable. The
+       README installs into a venv. ``make sim`` prints the Touchstone path. The sparam bench
+       sweeps 0.1 to 10 GHz in 10 MHz steps, so 3.1 and 4.9 GHz are grid points. The wording is
+       mended. lna_input's bench loads OUT1 with the followers' leaves as lna_core joins them
+       and takes every bias from lna_bias, which gives 14.19 dB at ss_cold against 14 dB.
+     - The README's commands run once in a fresh clone with an empty HOME. A test that the
+       Touchstone grid holds both band edges. lna_input's row stack_gain.
+   * - 21
+     - The low gain setting's switches would spend the high setting's noise margin.
+     - critical
+     - Comes with the low gain setting. Row 18 leaves no margin for them once the estimates
+       are counted.
+     - Open, with the low gain setting in ``signoff/pending``.
+   * - 22
+     - A 10 dB noise target for the low setting has no margin.
+     - major
+     - The plan's target is 12 dB. Comes with the low gain setting.
+     - Open, with the low gain setting.
+   * - 23
+     - The package model put the pads on the board's ground and assumed the output current
+       returns through SF2's supply pin.
+     - major
+     - The package bench puts RFIN's pad on VSS and RFOUT's on VSSB, the grounds that they
+       face, and the decoupling is on chip. The short runs traced the output current through
+       the decoupling, as row 16 says.
+     - Rows package_k and package_mu, and row P3.
+   * - 24
+     - A flat extraction of the whole macro has no instance boundary for the loop benches or
+       the model.
+     - critical
+     - Comes with the whole macro, which is not drawn yet.
+     - Open.
+   * - 25
+     - A connections-only macro schematic drops the rail resistances and the well junctions.
+     - major
+     - Comes with the whole macro. The estimates stay in lna_core, which now also holds the
+       sink's well and both deep n-wells.
+     - The mismatch rows with the rail estimates in lna_core.
+   * - P1
+     - The rows stopped at 10 GHz, while the modes that the repair removed sit above it. A
+       design without the ground tie passes every row to 10 GHz and is unstable at 16 GHz.
+     - major
+     - Rows to 20 GHz on the package bench, and a planted fault that leaves the tie out.
+     - Rows package_k_20g and package_mu_20g. ``tests/faults/ground_tie.patch``.
+   * - P2
+     - A sweep that stops at 20 GHz can miss a mode just above it at the low-capacitance
+       corners, and the netlist holds no gate resistance or route inductance there.
+     - minor
+     - The ground sweep's record runs the package bench to 40 GHz with every resistance
+       estimate and estimated routes at every corner.
+     - The record "Common ground inductance".
+   * - P3
+     - A bond pad couples to the substrate, which is VSS, unless a shield on VSSB lies under
+       it. The bench puts RFOUT's pad on VSSB.
+     - major
+     - With RFOUT's pad on VSS instead, a run of the package bench at tt, ss_hot and ff_cold
+       gave K at least 3.6 and mu at least 1.31 to 10 GHz, and mu at least 1.13 to 20 GHz, so
+       the IP holds either way. The datasheet lets the integrator choose.
+     - That run, and the rows on the bench as it stands.
+   * - P4
+     - A discharge between the two ground pins has only the 100 ohm tie to cross, which a
+       narrow poly resistor cannot carry, and the sink's gate oxide would see the difference.
+     - major
+     - Anti-parallel diodes (pw2nd, 25 um2) between VSS and VSSB sit beside the tie in
+       lna_decap and are in every run. The rail clamps of each pair are the pad ring's, as the
+       datasheet says. No DC run of the diodes' leakage was made; the two grounds sit within a
+       millivolt.
+     - The package rows with the diodes in place.
+   * - P5
+     - The board conditions were not stated, so a user could leave VSSB open or feed VDD and
+       VDDB through one shared trace.
+     - minor
+     - The datasheet states the integration condition: both supplies from one 1.8 V rail, each
+       with its own pin and board decoupling, and every ground pin returned. Runs with VSSB
+       open or with a shared supply trace were not made.
+     - The datasheet's integration section.
+   * - P6
+     - lna_decap, a schematic, leaves out its MIM bottom plates' coupling to the substrate.
+     - minor
+     - lna_top carries an estimated 70 fF from VSSB to VSS for the buffer decoupling's plates.
+       The core decoupling's plates sit on its own ground through 1 ohm.
+     - The package rows.
