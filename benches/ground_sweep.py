@@ -209,16 +209,13 @@ def main():
     copy = WORK / "lna_ground.toml"
     copy.write_text(config_copy())
 
-    # the worst corner is the one with the least margin and no common inductance
-    (WORK / "package.sp").write_text(variant(DECK.read_text(), 0, False))
-    margins = {corner: stable_margin(copy, corner) for corner in CORNERS}
-    worst = min(margins, key=margins.get)
-
     lines = ["| Corner | One rail pair | Buffer on its own rail pair |", "|---|---|---|"]
-    for corner in dict.fromkeys(("tt", worst)):
+    found = {}
+    for corner in CORNERS:
         before = largest(package_margin(copy, corner, True))
-        after = largest(package_margin(copy, corner, False))
-        lines.append(f"| {corner} | {cell(before)} | {cell(after)} |")
+        found[corner] = largest(package_margin(copy, corner, False))
+        lines.append(f"| {corner} | {cell(before)} | {cell(found[corner])} |")
+    worst = min(CORNERS, key=lambda corner: found[corner][0] if found[corner][0] is not None else -1)
 
     texts = extracted()
     wide = ["| Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |",
@@ -237,9 +234,8 @@ def main():
         "node where the pins land and the ground of the RF source and load, and finds by bisection",
         f"(to {STEP_PH} pH) the largest value that keeps K and mu above 1 from 0.1 to 10 GHz. The one",
         "rail pair joins VDDB to VDD and VSSB to VSS on chip, with the same pins and decoupling, which",
-        "is how the IP was wired before the buffer had its own pair. The worst corner is the one with",
-        f"the least margin at no added inductance ({worst}, where the lesser of K and mu is "
-        f"{margins[worst]:.2f}).",
+        "is how the IP was wired before the buffer had its own pair. The search assumes that K or mu",
+        f"crosses 1 once as the inductance grows. The worst corner is {worst}, at {cell(found[worst])}.",
         "",
         *lines,
         "",

@@ -8,21 +8,22 @@
 Vdd SUPPLY 0 {vdd}
 Xdut RFIN RFOUT VDD VSS VDD VSS VSS VDDB VSSB lna_top
 
-* three ground pins on the core's ground, one on the buffer's
-Lvss1 VSS vss1 {lground}
-Rvss1 vss1 0 {rpin}
-Lvss2 VSS vss2 {lground}
-Rvss2 vss2 0 {rpin}
-Lvss3 VSS vss3 {lground}
-Rvss3 vss3 0 {rpin}
-Lvssb VSSB vssb {lground}
-Rvssb vssb 0 {rpin}
+* three ground pins on the core's ground, one on the buffer's. ngspice folds case, so the pins'
+* own nodes must not be the rails' names in lower case.
+Lvss1 VSS pin_vss1 {lground}
+Rvss1 pin_vss1 0 {rpin}
+Lvss2 VSS pin_vss2 {lground}
+Rvss2 pin_vss2 0 {rpin}
+Lvss3 VSS pin_vss3 {lground}
+Rvss3 pin_vss3 0 {rpin}
+Lvssb VSSB pin_vssb {lground}
+Rvssb pin_vssb 0 {rpin}
 
 * one supply pin for each rail
-Lvdd VDD vdd1 {lsupply}
-Rvdd vdd1 SUPPLY {rpin}
-Lvddb VDDB vddb {lsupply}
-Rvddb vddb SUPPLY {rpin}
+Lvdd VDD pin_vdd {lsupply}
+Rvdd pin_vdd SUPPLY {rpin}
+Lvddb VDDB pin_vddb {lsupply}
+Rvddb pin_vddb SUPPLY {rpin}
 
 * port 1 on the board's ground, its pad on the core's ground
 Vs1 s1 0 dc 0 ac 1

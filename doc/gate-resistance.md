@@ -45,25 +45,25 @@ every estimate above.
 
 | Corner | S21 min (dB), extracted | M1 and M3 gates | every estimate |
 |---|---|---|---|
-| tt | 12.75 | 12.63 | 11.49 |
-| ss_cold | 10.85 | 10.70 | 7.18 |
-| ss_hot | 11.44 | 11.30 | 9.26 |
-| ff_cold | 13.77 | 13.69 | 13.31 |
-| ff_hot | 10.97 | 10.84 | 8.75 |
+| tt | 12.69 | 12.57 | 11.43 |
+| ss_cold | 10.79 | 10.64 | 7.11 |
+| ss_hot | 11.39 | 11.25 | 9.21 |
+| ff_cold | 13.70 | 13.62 | 13.23 |
+| ff_hot | 10.91 | 10.78 | 8.68 |
 
 | Corner | S11 max (dB), extracted | M1 and M3 gates | every estimate |
 |---|---|---|---|
-| tt | -11.58 | -12.28 | -10.18 |
-| ss_cold | -8.05 | -8.60 | -6.96 |
-| ss_hot | -8.91 | -9.48 | -7.65 |
-| ff_cold | -17.63 | -18.90 | -16.62 |
-| ff_hot | -8.61 | -9.17 | -7.79 |
+| tt | -11.55 | -12.25 | -10.14 |
+| ss_cold | -8.02 | -8.56 | -6.93 |
+| ss_hot | -8.88 | -9.44 | -7.62 |
+| ff_cold | -17.75 | -19.04 | -16.65 |
+| ff_hot | -8.59 | -9.15 | -7.77 |
 
 | Corner | NF max (dB), extracted | M1 and M3 gates | every estimate |
 |---|---|---|---|
 | tt | 3.71 | 3.87 | 4.21 |
 | ss_cold | 3.46 | 3.60 | 4.64 |
-| ss_hot | 4.47 | 4.63 | 5.36 |
+| ss_hot | 4.46 | 4.63 | 5.36 |
 | ff_cold | 2.98 | 3.12 | 3.21 |
 | ff_hot | 4.63 | 4.80 | 5.54 |
 
@@ -77,13 +77,13 @@ the noise that the amplifier adds, and the source's own noise is not among them.
 |---|---|
 | M1 | 28.2 |
 | M3 | 19.8 |
-| SF2 sink | 14.7 |
+| SF2 sink | 14.9 |
 | SF2 | 9.2 |
-| RF | 6.0 |
+| RF | 6.1 |
 | M2 | 5.3 |
 | Lg loss | 4.9 |
-| SF1 | 1.7 |
 | M1 gate resistance | 1.7 |
+| SF1 | 1.7 |
 | SF2 gate resistance | 1.6 |
 | SF1 sink | 1.6 |
 | M1 contacts | 1.2 |
@@ -92,7 +92,6 @@ the noise that the amplifier adds, and the source's own noise is not among them.
 | lna_input bias resistors | 0.4 |
 | SF2 contacts | 0.4 |
 | M3 gate resistance | 0.4 |
-| SF1 gate resistance | 0.4 |
+| SF1 gate resistance | 0.3 |
 | M2 contacts | 0.3 |
-| SF2 sink contacts | 0.2 |
 | rails and the buffer's well junction | 0.1 |
