@@ -38,9 +38,9 @@ def test_no_inductance_is_a_short_and_one_pair_joins_the_rails():
 
 def test_a_deck_without_its_four_ground_pins_fails():
     with pytest.raises(SystemExit):
-        ground_sweep.variant(DECK.replace("Rvss3 vss3 0 {rpin}\n", ""), 100, False)
+        ground_sweep.variant(DECK.replace("Rvss3 pin_vss3 0 {rpin}\n", ""), 100, False)
     with pytest.raises(SystemExit):
-        ground_sweep.variant(DECK.replace("Rvss1 vss1 0", "Rvss1 vss1 SUPPLY"), 100, False)
+        ground_sweep.variant(DECK.replace("Rvss1 pin_vss1 0", "Rvss1 pin_vss1 SUPPLY"), 100, False)
 
 
 @pytest.mark.parametrize("crossing", [37.0, 400.0, 1234.0])
