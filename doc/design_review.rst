@@ -218,8 +218,8 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
      - Rows package_k, package_mu (0.1 to 10 GHz), package_k_20g and package_mu_20g at every
        corner. Planted faults ``buffer_rails.patch`` and ``ground_tie.patch``. The record
        "Common ground inductance". The notes "K below 1 on the package model with one rail
-       pair", "Buffer sink modulated by its own ground" and "The core's rails ringing on their
-       pins above the band".
+       pair", "Buffer sink modulated by its own ground" and "Both rail domains ringing on their own
+       pins".
    * - 17
      - The compression model reads the stack's curve from the same whole-IP transient that it
        is held to, so a fault in the stack's path cannot show on model_compression.
@@ -295,10 +295,11 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        sink's well and both deep n-wells.
      - The mismatch rows with the rail estimates in lna_core.
    * - P1
-     - The rows stopped at 10 GHz, while the modes that the repair removed sit above it. A
-       design without the ground tie passes every row to 10 GHz and is unstable at 16 GHz.
+     - The rows stopped at 10 GHz, while some of the modes that the repair removed sit above
+       it (16 GHz in the core's rails alone).
      - major
-     - Rows to 20 GHz on the package bench, and a planted fault that leaves the tie out.
+     - Rows to 20 GHz on the package bench, and a planted fault that leaves the tie out, which
+       the corrected bench already catches below 10 GHz (K -0.54 at tt).
      - Rows package_k_20g and package_mu_20g. ``tests/faults/ground_tie.patch``.
    * - P2
      - A sweep that stops at 20 GHz can miss a mode just above it at the low-capacitance
@@ -311,9 +312,9 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
      - A bond pad couples to the substrate, which is VSS, unless a shield on VSSB lies under
        it. The bench puts RFOUT's pad on VSSB.
      - major
-     - With RFOUT's pad on VSS instead, a run of the package bench at tt, ss_hot and ff_cold
-       gave K at least 3.6 and mu at least 1.31 to 10 GHz, and mu at least 1.13 to 20 GHz, so
-       the IP holds either way. The datasheet lets the integrator choose.
+     - With RFOUT's pad on VSS instead, a run of the package bench at every corner gave K at
+       least 1.60 and mu at least 1.28 to 10 GHz, and K at least 1.12 and mu at least 1.17 to
+       20 GHz, so the IP holds either way. The datasheet lets the integrator choose.
      - That run, and the rows on the bench as it stands.
    * - P4
      - A discharge between the two ground pins has only the 100 ohm tie to cross, which a

@@ -1,24 +1,27 @@
-# The core's rails ringing on their pins above the band
+# Both rail domains ringing on their own pins
 
 ## What failed
 
-With the buffer on its own rails and its sink's gate isolated, the package bench was stable to 10 GHz (K 8.4, mu 1.49 at tt), but from 10 to 20 GHz mu fell to -0.67 at 16.1 GHz, with S11 at 1.70 and S22 at 1.82. The specification's rows stop at 10 GHz, but a netlist that is unstable a little above them has no margin for the route inductance that it does not yet hold.
+With the buffer on its own rails and its sink's gate isolated, but no tie between the two grounds, the package bench at tt gave K -0.54 at 9.7 GHz, with S22 at 6.8 and S11 at 2.2.
 
 ## Cause
 
-With the core's four pins made ideal, the IP was stable to 20 GHz (mu at least 1.18). With the buffer's two pins made ideal instead, nothing moved. So the core's domain rings on its own pins, and the buffer takes no part. The core's rails float on three ground pins and one supply pin with its decoupling between them, and nothing damps them above the band.
+With the buffer's two pins made ideal, the IP was stable to 10 GHz (K 8.3, mu 1.50) but mu fell to -0.68 at 16.1 GHz, so the core's rails ring on their own pins above the band. With the core's four pins made ideal instead, K fell to -9.6 near 10 GHz with S22 at 1.77, so the buffer's rails ring on theirs too. Each domain floats on its own pin inductance with its decoupling, and nothing damps it.
 
 ## Fix
 
-A resistor (res_generic_po) ties VSS to VSSB inside lna_decap. It damps the core's rails through the buffer's ground pin, and carries no DC current, because both grounds meet on the board. Every tie that was tried removed the fault at tt:
+A resistor (res_generic_po) ties VSS to VSSB inside lna_decap. It damps each domain through the other's pins, and carries no DC current, because both grounds meet on the board. The runs at tt:
 
-| Tie | mu min, 0.1 to 20 GHz | NF max on the package |
-|---|---|---|
-| none | -0.67 | 3.83 dB |
-| 1 ohm | 1.18 | 3.91 dB |
-| 5 ohm | 1.18 | 4.03 dB |
-| 20 ohm | 1.19 | 3.93 dB |
-| 50 ohm | 1.18 | 3.87 dB |
-| 100 ohm | 1.17 | 3.85 dB |
+| Tie | K min, 0.1 to 10 GHz | mu min, 0.1 to 20 GHz | NF max on the package |
+|---|---|---|---|
+| none | -0.54 | -0.22 | 3.77 dB |
+| 1 ohm | -0.53 | -0.18 | 3.77 dB |
+| 5 ohm | 0.32 | 0.63 | 3.83 dB |
+| 20 ohm | 1.67 | 1.26 | 3.91 dB |
+| 50 ohm | 2.15 | 1.28 | 3.87 dB |
+| 100 ohm | 1.85 | 1.27 | 3.83 dB |
+| 200 ohm | 1.16 | 1.13 | 3.80 dB |
 
-A low tie lets part of the output current back into the core's ground, which costs noise, so 100 ohm was chosen. With it K is at least 1.9 and mu at least 1.12 from 0.1 to 20 GHz at every corner.
+A low tie joins the two domains into one, which brings the output current back into the core's ground, and a high one damps too little. 100 ohm was chosen for the least noise among the stable values. With it K is at least 1.66 and mu at least 1.46 from 0.1 to 10 GHz at every corner, and K at least 1.14 and mu at least 1.21 to 20 GHz.
+
+The first runs of this bench named the pins' own nodes vssb and vddb, which ngspice reads as VSSB and VDDB, so the buffer's pins had no inductance and the tie looked needed only above 10 GHz. The pins' nodes now have names of their own, and every figure here comes from the corrected bench.

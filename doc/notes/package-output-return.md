@@ -19,4 +19,4 @@ The output current leaves through SF2's drain. With the supply pins inductive, t
 
 ## Fix
 
-The buffer has its own rail pair (VDDB and VSSB, one pin each), with its sink in an isolated p-well, its own decoupling and none from VDDB to the core's ground. Two more failures on the way are in the notes "Buffer sink modulated by its own ground" and "The core's rails ringing on their pins above the band". With all three repairs K is at least 8.1 and mu at least 1.42 from 0.1 to 10 GHz at every corner.
+The buffer has its own rail pair (VDDB and VSSB, one pin each), with its sink in an isolated p-well, its own decoupling and none from VDDB to the core's ground. Two more failures on the way are in the notes "Buffer sink modulated by its own ground" and "Both rail domains ringing on their own pins". With all three repairs K is at least 1.66 and mu at least 1.46 from 0.1 to 10 GHz at every corner.

@@ -10,4 +10,4 @@ VNSINK is held to the core's ground, while the sink's source now sits on VSSB, w
 
 ## Fix
 
-The sink's gate takes VNSINK through 20 kohm (RNS, res_high_po), so its own 3.4 pF of gate capacitance holds it to VSSB at RF. With that alone K rose to 8.4 and mu to 1.49 from 0.1 to 10 GHz at tt. A 4 pF MIM from the gate to VSSB was tried too. It raised S21 on the package by 0.17 dB and left K and mu above 1, so it was left out to keep the drawn buffer small.
+The sink's gate takes VNSINK through 20 kohm (RNS, res_high_po), so its own 3.4 pF of gate capacitance holds it to VSSB at RF. In the first short runs, made on the earlier buffer layout with the resistor and a 4 pF MIM outside it in lna_core, K rose to 9.8 and mu to 1.22 from 0.1 to 10 GHz at tt, with no tie between the grounds. Dropping the MIM cost 0.17 dB of S21 on the package and left K and mu above 1, so the drawn buffer holds the resistor alone. The remaining fault is in the note "Both rail domains ringing on their own pins".
