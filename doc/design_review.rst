@@ -237,8 +237,8 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        with VCAS on via arrays, the stack's current up an eighth, and the VCAS leg raised to
        4.25 units, where the model's offset windows stop it. The noise figure at ff_hot is
        4.63 dB extracted and 5.54 dB with every estimate, against an aim of 4.7 dB, so the aim
-       is missed. With every estimate the least S21 at ss_cold is 7.18 dB, below the
-       specification's 8 dB, while the extracted leaves give 10.85 dB. The contact figures may
+       is missed. With every estimate the least S21 at ss_cold is 7.11 dB, below the
+       specification's 8 dB, while the extracted leaves give 10.79 dB. The contact figures may
        count part of the models' own rdsw a second time.
      - Row nf on the extracted leaves. ``make gate-resistance`` and its record "Gate and
        contact resistance". Both misses are listed in ``signoff/pending``. The notes
