@@ -33,7 +33,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it h
 | Noise figure, stretch | at most 4 dB at tt | 3.79 dB | tt | extracted |
 | S11, stretch | at most -10 dB at tt | -10.91 dB | tt | extracted |
 
-The estimated gate resistance of M1 and M3 (4.1 ohm each at the high corner), which the models and extraction leave out, raises the noise figure to 4.91 dB at ff_hot (`make gate-resistance`, `doc/gate-resistance.md`).
+The estimated gate, contact and local-metal resistance of every RF device, which the models and extraction leave out, takes the noise figure at ff_hot to 5.54 dB and the least S21 at ss_cold to 7.11 dB (`make gate-resistance`, `doc/gate-resistance.md`). Both miss their aims after three recorded attempts and stand in `signoff/pending`. The table above is from the CI run of commit 4dcdb67, before the stack's current rose by an eighth and the buffer took its own rails; on this version the extracted leaves give 10.79 dB of S21 at ss_cold and 4.63 dB of noise figure at ff_hot.
 
 Each drawn leaf also has its own configuration of kind analog, which holds its DRC, LVS and extraction and one row on that leaf alone, and ends in SIGNOFF PASS:
 
@@ -44,7 +44,7 @@ Each drawn leaf also has its own configuration of kind analog, which holds its D
 | lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.16 dB | ff_hot |
 | lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
 
-Four planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), and the sink reference with four units instead of two (ip1db, from the model). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`).
+Six planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), the follower left on the core's rails (package_k), and the ground tie left out (package_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`).
 
 The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -54,8 +54,25 @@ The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, s
 |---|---|---|
 | RFIN | in | RF input, AC-coupled off chip, 100 fF of pad. The IP sets its own DC level |
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
-| VDD, VSS | supply | 1.71 to 1.89 V |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 6.2 % a code. Code 4 (100) is nominal, and every figure is taken there |
+| VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate and RFIN's pad ground |
+| VDDB, VSSB | supply | the output buffer's own rail pair, from the same 1.8 V rail as VDD, each with its own pin |
+| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.5 % a code. Code 4 (100) is nominal, and every figure is taken there |
+
+## Integration in a package
+
+The IP is stable on a stated package model, which is its integration condition. Each ground pin reaches the board's ground through 0.5 nH and 50 mohm, and each supply pin the board's supply through 1 nH and 50 mohm. VSS takes three ground pins and VSSB one, and VDD and VDDB one supply pin each. The RF source, the load and their coupling capacitors sit on the board's ground, RFIN's pad on VSS and RFOUT's on VSSB (a shield on VSSB under the pad; with the pad on VSS instead the IP stays stable too). On chip, lna_decap decouples VDD to VSS with 19.8 pF and VDDB to VSSB with 10.8 pF, each through 1 ohm, and ties VSS to VSSB through 100 ohm and two anti-parallel diodes. The buffer has its own rail pair because its output current, returning through the core's ground pins, made the IP oscillate near 8 GHz. The rail clamps of each pair belong to the pad ring.
+
+The package bench (`signoff/lna.toml`, bench `package`, swept to 20 GHz) holds K and mu above 1 at every corner as the project's own rows. In `signoff sim` runs of commit 0f8bc8d on the extracted leaves:
+
+| Corner | K min, 0.1 to 10 GHz | mu min | K min, 0.1 to 20 GHz | mu min | S21 min (dB) | S11 max (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.83 | 1.59 | 1.17 | 1.26 | 12.81 | -15.03 |
+| ss_cold | 1.83 | 1.53 | 1.14 | 1.21 | 10.91 | -10.63 |
+| ss_hot | 1.66 | 1.46 | 1.14 | 1.21 | 11.55 | -11.67 |
+| ff_cold | 1.74 | 1.54 | 1.21 | 1.34 | 13.88 | -17.33 |
+| ff_hot | 1.99 | 1.61 | 1.17 | 1.27 | 11.06 | -10.48 |
+
+`make ground-sweep` records the largest common ground inductance that keeps K and mu above 1 before and after the buffer's own rail pair, and a sweep to 40 GHz with every resistance estimate and estimated routes (`doc/ground-sweep.md`).
 
 ## Running it
 
@@ -80,7 +97,7 @@ make check
 
 `make netlists` writes every leaf's netlist into `build/` with xschem, `make layout` draws the four leaves into `build/layout/` with Magic (no GDS is committed), and `make sim BENCH=... CORNER=...` runs one bench at one corner. `make touchstone` writes the whole IP's S-parameters at each corner to `build/touchstone/lna_<corner>.s2p`.
 
-Records made outside CI are committed with their generators: `make crossings` writes `doc/crossings.md`, `make gate-resistance` writes `doc/gate-resistance.md`, and `make power-sweep` writes `doc/power-sweep.md`. The datasheet's plots come from a whole run of `signoff run signoff/lna.toml` by `make plots` and `make leaf-views` (into `doc/plots/`), and its results table by `python3 scripts/results.py`.
+Records made outside CI are committed with their generators: `make ground-sweep` writes `doc/ground-sweep.md`, `make crossings` writes `doc/crossings.md`, `make gate-resistance` writes `doc/gate-resistance.md`, and `make power-sweep` writes `doc/power-sweep.md`. The datasheet's plots come from a whole run of `signoff run signoff/lna.toml` by `make plots` and `make leaf-views` (into `doc/plots/`), and its results table by `python3 scripts/results.py`.
 
 ## Layout of the sources
 
