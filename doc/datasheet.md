@@ -22,8 +22,9 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, AC-coupled off chip, 100 fF of pad. The IP sets its own DC level |
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
-| VDD, VSS | supply | 1.71 to 1.89 V |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 6.2 % a code. Code 4 (100) is nominal |
+| VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate |
+| VDDB, VSSB | supply | the output buffer's own rail pair, from the same rail as VDD |
+| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.5 % a code. Code 4 (100) is nominal |
 
 The IP holds no logic. TRIM is a static pin that inverters in lna_bias decode, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -39,6 +40,21 @@ The IP holds no logic. TRIM is a static pin that inverters in lna_bias decode, s
 | Trim code | 4 (100) for every figure below |
 
 The five corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high resistors and capacitors), ss_hot (1.71 V, 85 C, high), ff_cold (1.89 V, -40 C, low) and ff_hot (1.71 V, 85 C, high). ff_hot is a crossing that the corner runs found worst for noise, because its high resistors cut the bias current, and with it the stack's transconductance, at high temperature.
+
+## Integration in a package
+
+The IP is stable on this package model, which is its integration condition:
+
+| Item | Condition |
+|---|---|
+| Ground pins | three on VSS, one on VSSB, each 0.5 nH and 50 mohm to the board's ground |
+| Supply pins | one on VDD, one on VDDB, each 1 nH and 50 mohm to the board's 1.8 V supply |
+| Ports | source, load and their 100 pF coupling capacitors on the board's ground |
+| Pads | RFIN's on VSS, RFOUT's on a VSSB shield (on VSS the IP stays stable too) |
+| On chip (lna_decap) | 19.8 pF from VDD to VSS and 10.8 pF from VDDB to VSSB, each through 1 ohm, 100 ohm and two anti-parallel diodes from VSS to VSSB |
+| Board | both supplies from one rail, board decoupling at each supply pin, every ground pin returned, a rail clamp for each pair in the pad ring |
+
+K and mu on this model are held above 1 from 0.1 to 20 GHz at every corner by the project's rows package_k, package_mu, package_k_20g and package_mu_20g. The least figures in `signoff sim` runs of commit 0f8bc8d are K 1.66 and mu 1.46 to 10 GHz, and K 1.14 and mu 1.21 to 20 GHz. [ground-sweep.md](ground-sweep.md) records how much common ground inductance the IP tolerates.
 
 ## Summary
 
@@ -155,7 +171,8 @@ Each leaf is clean in the kit's DRC (KLayout and Magic) and matches its schemati
 
 ## What the figures leave out
 
-- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes, and the gate resistance of M1 and M3 (4.1 ohm each at the high corner) raises the noise figure at ff_hot from 4.74 to 4.91 dB in a separate run, recorded in [gate-resistance.md](gate-resistance.md).
+- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes. With every gate, contact and local-metal estimate added, the noise figure at ff_hot rises from 4.63 to 5.54 dB and the least S21 at ss_cold falls from 10.79 to 7.11 dB, below the specification's 8 dB, in a separate run recorded in [gate-resistance.md](gate-resistance.md). Both stand in the open items.
+- The summary and results tables below the integration section come from the CI run of commit 4dcdb67, before the stack's current rose by an eighth and the buffer took its own rails.
 - The OTA, the bias cell and the routes between leaves are not drawn. The routes carry estimated capacitances in lna_core and lna_top.
 - Antenna and density rules are not run.
 - The crossings of the ranges that the five corners leave out were run once outside CI, and none missed a row ([crossings.md](crossings.md)).
