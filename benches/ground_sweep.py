@@ -73,14 +73,19 @@ def config_copy():
     return text.replace(old, f'deck = "{WORK}/package.sp"')
 
 
-def stable_margin(copy, corner):
-    """The lesser of K and mu from 0.1 to 10 GHz, from the run's own raw files."""
+def package_run(copy, corner):
+    """The package bench of copy at one corner: its run folder and its two-port."""
     result = subprocess.run(["signoff", "sim", str(copy), "package", "--corner", corner],
                             capture_output=True, text=True)
     folder = Path(f"build/signoff/{copy.stem}.sim.package/spec/package/{corner}")
     if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
         sys.exit(f"signoff sim {copy} package at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    network = read_network(folder)
+    return folder, read_network(folder)
+
+
+def stable_margin(copy, corner):
+    """The lesser of K and mu from 0.1 to 10 GHz, from the run's own raw files."""
+    _, network = package_run(copy, corner)
     k, mu, _ = stability(network)
     return min(np.min(band_values(network.f, k, STABILITY_BAND, "K")),
                np.min(band_values(network.f, mu, STABILITY_BAND, "mu")))
@@ -179,12 +184,7 @@ def wide_sweep(corner, texts):
 
     copy = WORK / "lna_wide.toml"
     copy.write_text(gate_resistance.config_copy(config_copy(), netlists))
-    result = subprocess.run(["signoff", "sim", str(copy), "package", "--corner", corner],
-                            capture_output=True, text=True)
-    folder = Path(f"build/signoff/{copy.stem}.sim.package/spec/package/{corner}")
-    if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
-        sys.exit(f"signoff sim {copy} package at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    network = read_network(folder)
+    folder, network = package_run(copy, corner)
     k, mu, _ = stability(network)
     found = {}
     for band in (STABILITY_BAND, WIDE_STABILITY_BAND, (0.1e9, WIDE_TOP)):
