@@ -212,9 +212,10 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        through M1's ground pins. The buffer now has its own rail pair (VDDB, VSSB, one pin
        each, its sink in an isolated p-well), its sink's gate takes VNSINK through 20 kohm, a
        100 ohm tie damps the core's rails, and lna_decap holds 19.8 pF (core) and 10.8 pF
-       (buffer) of MIM with 1 ohm each. The one rail pair was unstable at tt with no common
-       ground inductance; the split design keeps K and mu above 1 up to the inductance that
-       ``make ground-sweep`` records.
+       (buffer) of MIM with 1 ohm each. The one rail pair was unstable with no common ground
+       inductance at four corners; the split design keeps K and mu above 1 up to 20 pH
+       (ff_cold) of common ground inductance, and not with 150 pH of estimated rail route at
+       every pin, so its margin is thin and is listed in ``signoff/pending``.
      - Rows package_k, package_mu (0.1 to 10 GHz), package_k_20g and package_mu_20g at every
        corner. Planted faults ``buffer_rails.patch`` and ``ground_tie.patch``. The record
        "Common ground inductance". The notes "K below 1 on the package model with one rail

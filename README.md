@@ -72,7 +72,7 @@ The package bench (`signoff/lna.toml`, bench `package`, swept to 20 GHz) holds K
 | ff_cold | 1.74 | 1.54 | 1.21 | 1.34 | 13.88 | -17.33 |
 | ff_hot | 1.99 | 1.61 | 1.17 | 1.27 | 11.06 | -10.48 |
 
-`make ground-sweep` records the largest common ground inductance that keeps K and mu above 1 before and after the buffer's own rail pair, and a sweep to 40 GHz with every resistance estimate and estimated routes (`doc/ground-sweep.md`).
+`make ground-sweep` records the largest common ground inductance that keeps K and mu above 1 before and after the buffer's own rail pair, and a sweep to 40 GHz with every resistance estimate and estimated routes (`doc/ground-sweep.md`). The margin is thin: one rail pair was unstable with no added inductance at four corners, while the split design tolerates 20 pH (ff_cold) to 66 pH (ff_hot) more, and with the resistance estimates and 150 pH of estimated rail route at every pin it is unstable at ss_cold, ss_hot and ff_hot. This stands in `signoff/pending`.
 
 ## Running it
 
@@ -114,4 +114,4 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 
 ## CI time
 
-The whole of `.ci/run` took 715 s on 8 cores (47 minutes of processor time), in a clean clone with an empty HOME. The benches are one ngspice thread each, so a machine with 2 cores should take about 25 minutes. Most of the time goes to the whole IP's configuration: its rows take about 4 minutes, of which the model takes about 2.5 minutes a corner, and its three planted faults about 7 minutes, because the model's fault reruns the model at every corner.
+The whole of `.ci/run` took 1075 s on 8 cores in a clean clone of commit 4163d55 with an empty HOME (it took 715 s before the package bench and its two faults). The benches are one ngspice thread each, so a machine with 2 cores should take about 25 minutes. Most of the time goes to the whole IP's configuration: its rows take about 4 minutes, of which the model takes about 2.5 minutes a corner, and its three planted faults about 7 minutes, because the model's fault reruns the model at every corner.

@@ -54,7 +54,7 @@ The IP is stable on this package model, which is its integration condition:
 | On chip (lna_decap) | 19.8 pF from VDD to VSS and 10.8 pF from VDDB to VSSB, each through 1 ohm, 100 ohm and two anti-parallel diodes from VSS to VSSB |
 | Board | both supplies from one rail, board decoupling at each supply pin, every ground pin returned, a rail clamp for each pair in the pad ring |
 
-K and mu on this model are held above 1 from 0.1 to 20 GHz at every corner by the project's rows package_k, package_mu, package_k_20g and package_mu_20g. The least figures in `signoff sim` runs of commit 0f8bc8d are K 1.66 and mu 1.46 to 10 GHz, and K 1.14 and mu 1.21 to 20 GHz. [ground-sweep.md](ground-sweep.md) records how much common ground inductance the IP tolerates.
+K and mu on this model are held above 1 from 0.1 to 20 GHz at every corner by the project's rows package_k, package_mu, package_k_20g and package_mu_20g. The least figures in `signoff sim` runs of commit 0f8bc8d are K 1.66 and mu 1.46 to 10 GHz, and K 1.14 and mu 1.21 to 20 GHz. [ground-sweep.md](ground-sweep.md) records how much common ground inductance the IP tolerates: only 20 pH (ff_cold) to 66 pH (ff_hot), so the board's ground under the IP must be solid, and the margin is an open item.
 
 ## Summary
 

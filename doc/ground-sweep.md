@@ -5,13 +5,16 @@ the package bench with one more inductance, common to every ground pin, between 
 node where the pins land and the ground of the RF source and load, and finds by bisection
 (to 5 pH) the largest value that keeps K and mu above 1 from 0.1 to 10 GHz. The one
 rail pair joins VDDB to VDD and VSSB to VSS on chip, with the same pins and decoupling, which
-is how the IP was wired before the buffer had its own pair. The worst corner is the one with
-the least margin at no added inductance (ss_hot, where the lesser of K and mu is 1.41).
+is how the IP was wired before the buffer had its own pair. The search assumes that K or mu
+crosses 1 once as the inductance grows. The worst corner is ff_cold, at 20 pH.
 
 | Corner | One rail pair | Buffer on its own rail pair |
 |---|---|---|
-| tt | none (min of K and mu 0.81 with none added) | 375 pH |
-| ss_hot | none (min of K and mu 0.83 with none added) | 875 pH |
+| tt | none (min of K and mu 0.81 with none added) | 31 pH |
+| ss_cold | none (min of K and mu 0.94 with none added) | 39 pH |
+| ss_hot | none (min of K and mu 0.83 with none added) | 43 pH |
+| ff_cold | none (min of K and mu 0.81 with none added) | 20 pH |
+| ff_hot | 8 pH | 66 pH |
 
 ## With the estimated resistances and route inductances
 
@@ -24,8 +27,8 @@ drawn yet. K and mu are the least over 0.1 GHz to each top.
 
 | Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |
 |---|---|---|---|---|---|
-| tt | 7.50, 1.59 | 5.89, 1.28 | 3.61, 1.21 | 11.56 | 4.20 |
-| ss_cold | 8.79, 1.52 | 7.10, 1.22 | 4.88, 1.18 | 8.82 | 4.23 |
-| ss_hot | 8.69, 1.52 | 7.44, 1.22 | 4.94, 1.18 | 9.44 | 5.29 |
-| ff_cold | 6.53, 1.73 | 1.87, 1.37 | 1.87, 1.26 | 13.28 | 3.24 |
-| ff_hot | 9.68, 1.64 | 6.27, 1.27 | 4.55, 1.20 | 9.21 | 5.39 |
+| tt | 2.50, 1.69 | 1.65, 1.55 | 1.33, 1.39 | 11.28 | 4.30 |
+| ss_cold | -1.00, -0.99 | -1.00, -0.99 | -1.00, -0.99 | 9.69 | 4.26 |
+| ss_hot | -1.02, -1.11 | -1.02, -1.11 | -1.02, -1.11 | 10.36 | 5.33 |
+| ff_cold | 1.57, 1.49 | 1.10, 1.20 | 0.87, 0.56 | 13.35 | 3.31 |
+| ff_hot | -1.00, -0.96 | -1.00, -0.96 | -1.00, -0.96 | 9.98 | 5.43 |
