@@ -114,4 +114,4 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 
 ## CI time
 
-The whole of `.ci/run` took 1075 s on 8 cores in a clean clone of commit 4163d55 with an empty HOME (it took 715 s before the package bench and its two faults). The benches are one ngspice thread each, so a machine with 2 cores should take about 25 minutes. Most of the time goes to the whole IP's configuration: its rows take about 4 minutes, of which the model takes about 2.5 minutes a corner, and its three planted faults about 7 minutes, because the model's fault reruns the model at every corner.
+The whole of `.ci/run` took 1075 s on 8 cores in a clean clone of commit 4163d55 with an empty HOME (it took 715 s before the package bench and its two faults). The benches are one ngspice thread each. Most of the time goes to the whole IP's configuration: its rows took 286 s, and its five planted faults 698 s, because the model's fault reruns the model at every corner. Processor time was not measured for this run, so no figure for a 2-core machine is given.
