@@ -17,8 +17,14 @@ Xbias TRIM2 TRIM1 TRIM0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD VSS lna_bias
 * core's ground pins. Each pair is decoupled on chip to itself alone.
 Xdecap VDD VSS VDDB VSSB lna_decap
 
-* the buffer decoupling's metal3 bottom plates over the core's substrate, estimated
-Cplate_vssb VSSB VSS 70f
+* The buffer decoupling's nine metal3 bottom plates sit on VSSB over the core's substrate: about
+* 917 um2 and 121 um of edge a unit at 12.37 aF/um2 and 40.99 aF/um (the kit's Magic figures).
+Cplate_vssb VSSB VSS 147f
+
+* DTIEA's isolated p-well on VSSB (9 x 9 um) in a deep n-well on VDDB (11 x 11 um), from the kit's
+* well diodes, since lna_decap is a schematic
+Xtiewell VSSB VDDB sky130_fd_pr__model__parasitic__diode_pw2dn area=81 perim=36
+Xtiednw VSS VDDB sky130_fd_pr__model__parasitic__diode_ps2dn area=121 perim=44
 
 * bias and loop routes, estimated
 Cwire_in IN VSS 15f
