@@ -30,6 +30,8 @@ DUTS = {
     "dut_loss_falling.cir": (constant(0), constant(1 / 300), lambda omega: 1 / 100 + 1j * omega * 0.5e-12, 0.0),
     "dut_vccs_feedback.cir": (constant(1 / 100), constant(1 / 150),
                               lambda omega: 1 / 2000 + 1j * omega * 50e-15, 40e-3),
+    "dut_series_resonance.cir": (constant(0), constant(0),
+                                 lambda omega: 1 / (10 + 1j * omega * 5e-9 + 1 / (1j * omega * 316.6e-15)), 0.0),
 }
 
 
@@ -213,6 +215,50 @@ def test_s21_at_4_ghz_interpolates(sparam_run):
     assert figures["s21_4g_db"] == pytest.approx(expected, abs=0.01)
 
 
+# records below the band and the flatness in it
+
+def analytic_s21_db(dut, frequency):
+    return 20 * np.log10(np.abs(analytic_s(dut, frequency)[:, 1, 0]))
+
+
+@pytest.mark.parametrize("sweep", [None, "dec 100 0.1g 10g"])
+def test_s21_below_the_band_and_flatness(sparam_run, sweep):
+    dut = "dut_series_resonance.cir"
+    network, noise_frequency, nf_db = load(sparam_run(dut, sweep=sweep))
+    figures = sparam.figures(network, noise_frequency, nf_db)
+
+    low, high = analytic_s21_db(dut, [1.2e9, 2.4e9])
+    assert high - low > 5
+    assert figures["s21_1g2_db"] == pytest.approx(low, abs=0.01)
+    assert figures["s21_2g4_db"] == pytest.approx(high, abs=0.01)
+
+    # S21 peaks near 4 GHz, so the flatness is more than the edges' difference
+    band = analytic_s21_db(dut, np.linspace(*BAND, 20001))
+    flatness = np.ptp(band)
+    assert flatness > abs(band[0] - band[-1]) + 0.5
+    assert figures["s21_flatness_db"] == pytest.approx(flatness, abs=0.01)
+
+
+@pytest.mark.parametrize("grid", [np.linspace(1.3e9, 10e9, 88), np.linspace(0.1e9, 1.1e9, 11)])
+def test_a_point_off_the_grid_fails(grid):
+    with pytest.raises(PostError, match="S21 at 1.2 GHz: grid .* does not reach 1.2e\\+09 Hz"):
+        sparam.value_at(grid, np.zeros(grid.size), 1.2e9, "S21 at 1.2 GHz")
+
+
+def test_grid_short_of_1_2_ghz_fails():
+    network = synthetic(np.linspace(1.5e9, 10e9, 86))
+    with pytest.raises(PostError, match="S21 at 1.2 GHz"):
+        sparam.figures(network, network.f, np.zeros(network.f.size))
+
+
+def test_grid_short_of_1_2_ghz_fails_through_the_cli(sparam_run, cli):
+    directory = sparam_run("dut_series_resonance.cir", sweep="lin 86 1.5g 10g")
+    result = cli("anthem_reuse.sparam", directory)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "S21 at 1.2 GHz" in result.stderr and "does not reach" in result.stderr
+
+
 # grids and bands
 
 def synthetic(frequency):
@@ -272,8 +318,9 @@ def test_cli_prints_figures_and_writes_touchstone(sparam_run, tmp_path, cli, fig
     assert result.returncode == 0, result.stderr
     printed = figures_of(result.stdout)
 
-    assert list(printed) == ["s21_min_db", "s21_4g_db", "s11_max_db", "s22_max_db", "nf_max_db",
-                             "k_min", "mu_min", "mu_prime_min", "gd_dev_ps"]
+    assert list(printed) == ["s21_min_db", "s21_4g_db", "s21_1g2_db", "s21_2g4_db", "s21_flatness_db",
+                             "s11_max_db", "s22_max_db", "nf_max_db", "k_min", "mu_min", "mu_prime_min",
+                             "gd_dev_ps"]
     expected = sparam.figures(*load(tmp_path))
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, rel=1e-12, abs=1e-12)

@@ -115,6 +115,15 @@ def band_values(frequency, values, band, label):
     return np.concatenate(([edges[0]], values[inside], [edges[1]]))
 
 
+def value_at(frequency, values, point, label):
+    """The values at one frequency, interpolated in log frequency as the band edges are."""
+    tolerance = 1e-9
+    if frequency[0] > point * (1 + tolerance) or frequency[-1] < point * (1 - tolerance):
+        raise PostError(
+            f"{label}: grid {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach {point:.4g} Hz")
+    return float(np.interp(np.log(point), np.log(frequency), values))
+
+
 def check_phase_steps(network, band):
     # np.gradient only looks at neighbours, so only steps next to the band matter
     frequency = network.f
@@ -138,15 +147,17 @@ def figures(network, noise_frequency, nf_db):
     s22_db = db20(network.s[:, 1, 1])
     k, mu, mu_prime = stability(network)
 
-    band_values(frequency, s21_db, BAND, "S-parameters")
+    s21_band = band_values(frequency, s21_db, BAND, "S-parameters")
     check_phase_steps(network, BAND)
     delay = group_delay(network)
 
-    if not frequency[0] <= CENTRE <= frequency[-1]:
-        raise PostError(f"S-parameters: grid does not reach {CENTRE:.4g} Hz")
     found = {
-        "s21_min_db": float(np.min(band_values(frequency, s21_db, BAND, "S21"))),
-        "s21_4g_db": float(np.interp(np.log(CENTRE), np.log(frequency), s21_db)),
+        "s21_min_db": float(np.min(s21_band)),
+        "s21_4g_db": value_at(frequency, s21_db, CENTRE, "S21 at 4 GHz"),
+        # records below the band, where the rails ring against the package's pins
+        "s21_1g2_db": value_at(frequency, s21_db, 1.2e9, "S21 at 1.2 GHz"),
+        "s21_2g4_db": value_at(frequency, s21_db, 2.4e9, "S21 at 2.4 GHz"),
+        "s21_flatness_db": float(np.ptp(s21_band)),
         "s11_max_db": float(np.max(band_values(frequency, s11_db, BAND, "S11"))),
         "s22_max_db": float(np.max(band_values(frequency, s22_db, BAND, "S22"))),
         "nf_max_db": float(np.max(band_values(noise_frequency, nf_db, BAND, "noise figure"))),
