@@ -318,31 +318,85 @@ def test_a_dropped_element_is_seen():
         model.cut_subcircuits(text)
 
 
-def test_every_corner_has_its_offset_window():
-    config = ROOT / "signoff" / "lna.toml"
-    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
-        window = model.offset_window(config, corner)
-        assert -0.15 <= window["low"] < 0 < window["high"] <= 0.15
+def test_the_window_is_the_specifications_stack_offset():
+    window = model.offset_window(ROOT / "signoff" / "lna.toml", ROOT)
+    assert window == {"low": pytest.approx(-0.15), "high": pytest.approx(0.15)}
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "expected one row model_offset_tt"),
-    ('[[spec]]\nname = "model_offset_tt"\nfigure = "mismatch.stack_offset_mv"\nstatistic = "3sigma"\n'
-     'corners = ["ss_cold"]\nmin = -90\nmax = 100\n', "at tt alone"),
-    ('[[spec]]\nname = "model_offset_tt"\nfigure = "mismatch.stack_offset_mv"\nstatistic = "3sigma"\n'
-     'corners = ["tt"]\nmax = 100\n', "numeric min and max"),
-    ("[[spec]\nname = 1", "lna.toml"),
+OFFSET_ROW = """[[spec]]
+name = "stack_offset"
+figure = "mismatch.stack_offset_mv"
+min = {low}
+max = {high}
+unit = "mV"
+statistic = "{statistic}"
+samples = 30
+"""
+
+# a row of the same figure under another name, which must not be taken
+OTHER_ROW = """[[spec]]
+name = "replica_offset"
+figure = "mismatch.stack_offset_mv"
+min = -50
+max = 50
+statistic = "3sigma"
+"""
+
+
+def made_up(root, limits, configuration='include = "signoff/made.limits.toml"\n'):
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "signoff" / "made.limits.toml").write_text(limits)
+    config = root / "signoff" / "made.toml"
+    config.write_text(configuration)
+    return config
+
+
+def test_a_made_up_window_is_read_by_name_and_figure(tmp_path):
+    config = made_up(tmp_path, OTHER_ROW + OFFSET_ROW.format(low=-120, high=140, statistic="3sigma"))
+    assert model.offset_window(config, tmp_path) == {"low": pytest.approx(-0.12), "high": pytest.approx(0.14)}
+
+    # a list of includes, one of them holding the row
+    (tmp_path / "signoff" / "other.limits.toml").write_text(OTHER_ROW)
+    config.write_text('include = ["signoff/other.limits.toml", "signoff/made.limits.toml"]\n')
+    assert model.offset_window(config, tmp_path) == {"low": pytest.approx(-0.12), "high": pytest.approx(0.14)}
+
+
+@pytest.mark.parametrize("limits, message", [
+    ("", "expected one row stack_offset in it or its includes, found 0"),
+    (OTHER_ROW, "found 0"),
+    (2 * OFFSET_ROW.format(low=-150, high=150, statistic="3sigma"), "found 2"),
+    (OFFSET_ROW.format(low=-150, high=150, statistic="3sigma").replace("mismatch.stack_offset_mv",
+                                                                       "mismatch.replica_offset_mv"),
+     "must hold mismatch.stack_offset_mv as 3sigma"),
+    (OFFSET_ROW.format(low=-150, high=150, statistic="sigma"), "as 3sigma"),
+    (OFFSET_ROW.format(low=-150, high=150, statistic="3sigma").replace("max = 150\n", ""), "numeric min and max"),
+    (OFFSET_ROW.format(low='"-150"', high=150, statistic="3sigma"), "numeric min and max"),
+    (OFFSET_ROW.format(low="true", high=150, statistic="3sigma"), "numeric min and max"),
+    (OFFSET_ROW.format(low=10, high=150, statistic="3sigma"), "below and above zero"),
+    (OFFSET_ROW.format(low=-150, high=-10, statistic="3sigma"), "below and above zero"),
+    ("[[spec]\nname = 1", "made.limits.toml"),
 ])
-def test_a_bad_offset_row_fails(tmp_path, text, message):
-    config = tmp_path / "lna.toml"
-    config.write_text(text)
+def test_a_bad_stack_offset_row_fails(tmp_path, limits, message):
+    config = made_up(tmp_path, limits)
     with pytest.raises(PostError, match=message):
-        model.offset_window(config, "tt")
+        model.offset_window(config, tmp_path)
+
+
+@pytest.mark.parametrize("configuration, message", [
+    ('include = "signoff/gone.limits.toml"\n', "gone.limits.toml: missing"),
+    ("", "found 0"),
+    ("include = 3\n", "include must name files"),
+    ('include = "signoff/made.toml"\n', "includes itself"),
+])
+def test_a_bad_include_fails(tmp_path, configuration, message):
+    config = made_up(tmp_path, OFFSET_ROW.format(low=-150, high=150, statistic="3sigma"), configuration)
+    with pytest.raises(PostError, match=message):
+        model.offset_window(config, tmp_path)
 
 
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(PostError, match="missing"):
-        model.offset_window(tmp_path / "lna.toml", "tt")
+        model.offset_window(tmp_path / "lna.toml", tmp_path)
 
 
 def test_not_run_by_signoff_fails(monkeypatch):

@@ -46,6 +46,9 @@ SETTLE_CYCLES = 6
 MEASURED_CYCLES = 10
 STEP = 10e-12
 
+# the compression runs cover the whole spread of OUT1 that the specification allows
+OFFSET_ROW = "stack_offset"
+OFFSET_FIGURE = "mismatch.stack_offset_mv"
 OFFSET_SWEEP = (1e-3, 25e-6)
 ENDS = ("low", "high")
 
@@ -431,29 +434,46 @@ def offset_currents(directory, targets):
     return nominal, found
 
 
-def offset_window(config, corner):
-    """OUT1 less VDD/2 at both ends of the corner's 3-sigma window, from its row in config."""
-    path = Path(config)
+def spec_rows(path, root, seen=()):
+    """(file, row) for every [[spec]] row of a configuration and of the files it includes."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise ModelError(f"{path}: includes itself")
     try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
+        data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise ModelError(f"{path}: missing") from None
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: {error}") from None
-    name = f"model_offset_{corner}"
-    matches = [row for row in rows if row.get("name") == name]
-    if len(matches) != 1:
-        raise ModelError(f"{path}: expected one row {name}, found {len(matches)}")
-    row = matches[0]
-    if row.get("figure") != "mismatch.stack_offset_mv" or row.get("statistic") != "3sigma" \
-            or row.get("corners") != [corner]:
-        raise ModelError(f"{path}: row {name} must hold mismatch.stack_offset_mv as 3sigma at {corner} alone")
-    try:
-        low, high = float(row["min"]), float(row["max"])
-    except (KeyError, TypeError, ValueError):
-        raise ModelError(f"{path}: row {name} needs a numeric min and max") from None
+    rows = data.get("spec", [])
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise ModelError(f"{path}: spec is not a list of rows")
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise ModelError(f"{path}: include must name files")
+    found = [(path, row) for row in rows]
+    for name in includes:
+        found += spec_rows(Path(root) / name, root, seen + (path.resolve(),))
+    return found
+
+
+def offset_window(config, root):
+    """OUT1 less VDD/2 at both ends of the specification's 3-sigma stack offset, the same at every
+    corner."""
+    rows = [(path, row) for path, row in spec_rows(config, root) if row.get("name") == OFFSET_ROW]
+    if len(rows) != 1:
+        raise ModelError(f"{config}: expected one row {OFFSET_ROW} in it or its includes, found {len(rows)}")
+    path, row = rows[0]
+    if row.get("figure") != OFFSET_FIGURE or row.get("statistic") != "3sigma":
+        raise ModelError(f"{path}: row {OFFSET_ROW} must hold {OFFSET_FIGURE} as 3sigma")
+    bounds = [row.get(key) for key in ("min", "max")]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in bounds):
+        raise ModelError(f"{path}: row {OFFSET_ROW} needs a numeric min and max")
+    low, high = (float(value) for value in bounds)
     if not low < 0 < high:
-        raise ModelError(f"{path}: row {name} must reach below and above zero")
+        raise ModelError(f"{path}: row {OFFSET_ROW} must reach below and above zero")
     return {"low": low * 1e-3, "high": high * 1e-3}
 
 
@@ -490,7 +510,7 @@ def analyse(directory, corner, root, config=None):
     directory = Path(directory)
     root = Path(root)
     config = Path(config) if config else root / CONFIG
-    window = offset_window(config, corner.name)
+    window = offset_window(config, root)
     figures = {}
 
     # block two-ports and noise
@@ -585,7 +605,8 @@ def write_curves(path, rows):
 def command(analyse_corner, prog, description, argv=None):
     """A command bench's entry: the run folder and corner from signoff's environment."""
     parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("--config", default=None, help=f"configuration holding the offset rows (default {CONFIG})")
+    parser.add_argument("--config", default=None,
+                        help=f"configuration whose limits hold the row {OFFSET_ROW} (default {CONFIG})")
     parser.add_argument("--root", default=".", help="project root holding spice/ (default: the working folder)")
     arguments = parser.parse_args(argv)
     directory = os.environ.get("SIGNOFF_DIR")

@@ -12,7 +12,7 @@ SWEEP_DBM = tuple(range(-40, -1, 2))
 def analyse(directory, corner, root, config=None):
     directory = Path(directory)
     root = Path(root)
-    window = model.offset_window(Path(config) if config else root / model.CONFIG, corner.name)
+    window = model.offset_window(Path(config) if config else root / model.CONFIG, root)
 
     outputs = ["ac_ip_0.raw", "ac_ip_1.raw", "noise_ip.raw", "offset_up.raw", "offset_down.raw"]
     model.run_ngspice(model.whole_deck(corner, root), directory, "whole", outputs)
