@@ -49,7 +49,8 @@ STEP = 10e-12
 # the compression runs cover the whole spread of OUT1 that the specification allows
 OFFSET_ROW = "stack_offset"
 OFFSET_FIGURE = "mismatch.stack_offset_mv"
-OFFSET_SWEEP = (1e-3, 25e-6)
+# OUT1 sits on about 140 ohm at ff_cold, so 150 mV takes more than 1 mA
+OFFSET_SWEEP = (2e-3, 25e-6)
 ENDS = ("low", "high")
 
 
