@@ -159,22 +159,9 @@ def wide_deck(deck, top):
     return deck
 
 
-def extracted():
-    texts = {}
-    for cell in gate_resistance.CELLS:
-        subprocess.run(["signoff", "extract", f"signoff/{cell}.toml", cell], check=True, capture_output=True)
-        texts[cell] = Path(f"build/extracted/{cell}.spice").read_text()
-    return texts
-
-
-def wide_sweep(corner, texts):
-    """K and mu over the three bands, S21 and NF, with every estimate in, at one corner."""
-    table = gate_resistance.estimates(gate_resistance.kit_figures(gate_resistance.rescap_file(corner)))
-    netlists = {}
-    for cell, text in texts.items():
-        netlists[cell] = WORK / f"{cell}.spice"
-        netlists[cell].write_text(gate_resistance.with_estimates(text, cell, table))
-
+def wide_sweep(corner):
+    """K and mu over the three bands, S21 and NF, with the resistance estimates in, at one corner,
+    through the estimates bench (which refuses a run whose operating point moved)."""
     spice = Path("spice")
     (WORK / "lna_core.sp").write_text(absolute_includes(with_routes((spice / "lna_core.sp").read_text()), spice))
     top = absolute_includes((spice / "lna_top.sp").read_text(), spice)
@@ -183,8 +170,13 @@ def wide_sweep(corner, texts):
     (WORK / "package.sp").write_text(wide_deck(DECK.read_text(), WORK / "lna_top.sp"))
 
     copy = WORK / "lna_wide.toml"
-    copy.write_text(gate_resistance.config_copy(config_copy(), netlists))
-    folder, network = package_run(copy, corner)
+    copy.write_text(gate_resistance.with_deck(CONFIG.read_text(), WORK / "package.sp"))
+    result = subprocess.run(["signoff", "sim", str(copy), "estimates", "--corner", corner],
+                            capture_output=True, text=True)
+    folder = Path(f"build/signoff/{copy.stem}.sim.estimates/spec/estimates/{corner}")
+    if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
+        sys.exit(f"signoff sim {copy} estimates at {corner} failed or was refused:\n{result.stdout}\n{result.stderr}")
+    network = read_network(folder)
     k, mu, _ = stability(network)
     found = {}
     for band in (STABILITY_BAND, WIDE_STABILITY_BAND, (0.1e9, WIDE_TOP)):
@@ -217,11 +209,10 @@ def main():
         lines.append(f"| {corner} | {cell(before)} | {cell(found[corner])} |")
     worst = min(CORNERS, key=lambda corner: found[corner][0] if found[corner][0] is not None else -1)
 
-    texts = extracted()
     wide = ["| Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |",
             "|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        bands, s21, nf = wide_sweep(corner, texts)
+        bands, s21, nf = wide_sweep(corner)
         wide.append(f"| {corner} | " + " | ".join(f"{k:.2f}, {mu:.2f}" for k, mu in bands.values())
                     + f" | {s21:.2f} | {nf:.2f} |")
 
@@ -241,8 +232,9 @@ def main():
         "",
         "## With the estimated resistances and route inductances",
         "",
-        "The same package bench, swept to 40 GHz, with every gate, contact and local-metal",
-        "resistance of the drawn leaves that `make gate-resistance` estimates at the corner, and with",
+        "The same package bench, swept to 40 GHz, through the estimates bench: the gate, contact and",
+        "local-metal resistance of the drawn leaves lumped per device, on an operating point checked",
+        "against the same deck without them (`doc/gate-resistance.md`), and with",
         f"routes between the leaves ({routes}) at {ROUTE_PH_UM} pH and {ROUTE_OHM_UM * 1000:g} mohm a",
         f"micron, and {RAIL_PH} pH and {RAIL_OHM} ohm more in series with every pin for the rails from",
         "the pins to the leaves. The lengths are read from the leaves' sizes, since the routes are not",
