@@ -23,7 +23,8 @@ BREAKDOWN_CORNER = "ff_hot"
 BREAKDOWN_DECK = "benches/noise_breakdown.sp"
 BENCH = "estimates"
 DECK_OPTION = "--deck benches/sparam.sp"
-ROWS = (("s21", "S21 min (dB)"), ("s11", "S11 max (dB)"), ("nf", "NF max (dB)"))
+ROWS = (("s21", "S21 min (dB)"), ("s11", "S11 max (dB)"), ("nf", "NF max (dB)"), ("rollett_k", "K min"),
+        ("mu", "mu min"))
 CHECKS = (("est_supply", "supply current (%)"), ("est_out1", "OUT1 (mV)"), ("est_rfout", "RFOUT (mV)"),
           ("est_rfout_balance", "balance at RFOUT (% of SF2)"))
 SHOWN_FIGURES = ("rp1", "rcp1", "rcl1", "rl1", "rm1", "rm2", "rm3", "rm4", "rcvia", "rcvia2", "rcvia3",
@@ -81,7 +82,7 @@ def breakdown_config(text):
     return text + f'\n[[bench]]\nname = "breakdown"\ncommand = "{command}"\ncell = {match.group(2)}\n'
 
 
-def part(name, parts, rf):
+def part(name, parts):
     """The part of the circuit that one noise source of the breakdown belongs to."""
     path = re.match(r"onoise[._]([mrd])\.xdut\.(.+)$", name).group(2).split(".")
     leaves = {"xinput": "lna_input", "xfeedback": "lna_feedback", "xbuffer": "lna_buffer", "xreplica": "lna_replica"}
@@ -94,8 +95,6 @@ def part(name, parts, rf):
             return f"{device} drain and source estimates"
         if device:
             return device
-        if cell == "lna_feedback" and path[2] == rf:
-            return "RF"
         return f"{cell}, other"
     if path[0] == "rlg":
         return "Lg loss"
@@ -104,14 +103,22 @@ def part(name, parts, rf):
     return "rails and the buffer's well junction"
 
 
-def feedback_resistor(netlist):
-    """The extracted instance of RF, the only high_po_2p85 resistor in lna_feedback."""
+def resistor_parts(netlist):
+    """The kit's poly resistors of the drawn leaves: RF, the one high_po_2p85 of lna_feedback, and
+    each leaf's bias resistors."""
     lines = netlist.splitlines()
-    start, end = estimates.subckt_spans(lines)["lna_feedback"]
-    found = [line.split()[0].lower() for line in lines[start:end] if "res_high_po_2p85" in line]
-    if len(found) != 1:
-        sys.exit(f"lna_feedback: expected one res_high_po_2p85 (RF), found {len(found)}")
-    return found[0]
+    spans = estimates.subckt_spans(lines)
+    found = {}
+    for cell in geometry.CELLS:
+        start, end = spans[cell]
+        for line in lines[start + 1:end]:
+            words = line.split()
+            if words and words[0].upper().startswith("X") and "sky130_fd_pr__res_" in line:
+                rf = cell == "lna_feedback" and "res_high_po_2p85" in line
+                found[(cell, words[0].lower())] = ("RF" if rf else f"{cell} bias resistors", None)
+    if list(found.values()).count(("RF", None)) != 1:
+        sys.exit("lna_feedback: expected one res_high_po_2p85 (RF)")
+    return found
 
 
 def breakdown(copy):
@@ -129,7 +136,7 @@ def breakdown(copy):
     netlist = (folder / "cells.spice").read_text()
     table = estimates.device_table(estimates.kit_figures(estimates.header_rescap(folder / "header.spice")))
     _, parts = estimates.lump(netlist, table)
-    rf = feedback_resistor(netlist)
+    parts.update(resistor_parts(netlist))
 
     plot = read_raw(raw).plot("frequency", "onoise_spectrum")
     shares = collections.Counter()
@@ -141,7 +148,7 @@ def breakdown(copy):
             continue
         if not re.match(r"onoise[._][mrd]\.xdut\.", name) or re.search(r"_(1overf|thermal|id|rs)$", name):
             continue
-        shares[part(name, parts, rf)] += plot.real_vector(name)[0] ** 2
+        shares[part(name, parts)] += plot.real_vector(name)[0] ** 2
     total = plot.real_vector("onoise_spectrum")[0] ** 2
     if abs(sum(shares.values()) / total - 1) > 0.01:
         sys.exit(f"{raw}: the parts add up to {sum(shares.values()) / total:.3f} of the output noise")

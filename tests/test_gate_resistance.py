@@ -45,6 +45,7 @@ def test_a_configuration_without_the_estimates_bench_fails():
 
 
 PARTS = {("lna_buffer", "x8"): ("SF2", None), ("lna_buffer", "x100"): ("SF2 sink", None),
+         ("lna_feedback", "x77"): ("RF", None),
          ("lna_buffer", "rest_sf2_g"): ("SF2", "gate"), ("lna_buffer", "rest_sf2_sink_d"): ("SF2 sink", "drain"),
          ("lna_input", "rest_m1_s"): ("M1", "source")}
 
@@ -63,11 +64,20 @@ PARTS = {("lna_buffer", "x8"): ("SF2", None), ("lna_buffer", "x100"): ("SF2 sink
      "rails and the buffer's well junction"),
 ])
 def test_each_noise_source_finds_its_part(name, found):
-    assert gate_resistance.part(name, PARTS, "x77") == found
+    assert gate_resistance.part(name, PARTS) == found
+
+
+def leaves():
+    """The made-up feedback and replica, with an input and a buffer that hold a resistor each."""
+    text = (ROOT / "tests/cases/estimates_leaves.spice").read_text()
+    return text + "".join(f".subckt {cell} A B\nX1 A B VSS sky130_fd_pr__res_high_po_0p35 l=18.4\n.ends {cell}\n"
+                          for cell in ("lna_input", "lna_buffer"))
 
 
 def test_rf_is_the_one_wide_poly_resistor_of_the_feedback():
-    netlist = (ROOT / "tests/cases/estimates_leaves.spice").read_text()
-    assert gate_resistance.feedback_resistor(netlist) == "x73"
+    found = gate_resistance.resistor_parts(leaves())
+    assert found[("lna_feedback", "x73")] == ("RF", None)
+    assert found[("lna_feedback", "x72")] == ("lna_feedback bias resistors", None)
+    assert found[("lna_buffer", "x1")] == ("lna_buffer bias resistors", None)
     with pytest.raises(SystemExit):
-        gate_resistance.feedback_resistor(netlist.replace("res_high_po_2p85", "res_high_po_0p35"))
+        gate_resistance.resistor_parts(leaves().replace("res_high_po_2p85", "res_high_po_0p35"))

@@ -10,4 +10,6 @@ The operating point had settled with RFOUT at 2.38 V, above the 1.71 V supply, a
 
 ## Fix
 
-The bench and the netlists stay as they are. `make gate-resistance` now stops with an error when S21 with an estimate falls more than 6 dB below the extracted figure at the same corner, because a collapse of that size is a false operating point and not a figure. No run of the settled design met it.
+The bench and the netlists stay as they are. The estimates are now lumped into one resistor at each terminal of each device, and the estimates bench refuses every run whose DC operating point differs from that of the same deck without them: supply current within 1 %, OUT1 and RFOUT within 10 mV, and the DC currents of every element on RFOUT summing to zero within 1 % of SF2's current. The check's figures are rows of their own, so a refused run fails in CI with its reason. This replaces the earlier guard of `make gate-resistance`, which stopped only when S21 fell more than 6 dB.
+
+Even lumped, ngspice leaves a small imbalance at RFOUT, 0.19 % of SF2's current in the estimates bench's run at tt. In runs of a copy of that deck's operating point, it stayed with reltol at 1e-6, and it went when a 0 V source split RFOUT between lna_core and the buffer, so we take it for the solver's own error at the node rather than a missing element. Across RFOUT's two lumped resistors (3.6 S) it amounts to about 3 uV.
