@@ -58,7 +58,8 @@ check: netlists layout
 crossings: netlists layout
 	python3 benches/crossings.py
 
-# once, outside CI: every estimated gate and contact resistance added, into doc/gate-resistance.md
+# once, outside CI: the sparam and estimates benches at every corner, and the noise breakdown with
+# the estimates, into doc/gate-resistance.md
 gate-resistance: netlists layout
 	python3 benches/gate_resistance.py
 

@@ -1,7 +1,6 @@
 """Resistance estimates: the drawn counts, figures by hand, the netlist edit, the decks and the
 operating-point check."""
 
-import math
 from pathlib import Path
 
 import pytest
@@ -346,9 +345,20 @@ def test_the_currents_at_a_node_sum_to_zero(ngspice, tmp_path):
     assert abs(wrong) > 0.1 * load
 
 
+def test_a_body_on_the_node_adds_its_junction_and_substrate_currents():
+    circuit = estimates.flatten(BALANCE + "\nX9 vdd vdd 0 node sky130_fd_pr__nfet_01v8 w=5 l=0.15\n", "")
+    terms = estimates.balance_terms(circuit, "node")
+    device = "@m.x9.msky130_fd_pr__nfet_01v8"
+    assert (f"{device}[ibd]", -1) in terms and (f"{device}[isub]", 1) in terms
+
+
 def test_an_element_whose_current_cannot_be_read_fails():
     circuit = estimates.flatten(BALANCE + "\nE1 node 0 vdd 0 1\n", "")
     with pytest.raises(EstimateError, match="cannot take"):
+        estimates.balance_terms(circuit, "node")
+    # a finger's drain on the node: its reported current has no sign of its own
+    circuit = estimates.flatten(BALANCE + "\nX9 node vdd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15\n", "")
+    with pytest.raises(EstimateError, match="with its sign"):
         estimates.balance_terms(circuit, "node")
     with pytest.raises(EstimateError, match="no element"):
         estimates.balance_terms(estimates.flatten("* empty\nC1 a 0 1p\n", ""), "a")

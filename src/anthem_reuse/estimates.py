@@ -1,12 +1,4 @@
-"""Resistance that the models and extraction leave out, lumped per device into the extracted leaves.
-
-The kit's MOS models have rgatemod = 0 and extraction is capacitance only, so no other run sees the
-resistance of a gate, or of the li, metal and vias above a device's diffusion contacts. The models'
-rdsw was fitted on devices with their own fully contacted columns, so the diffusion and licons of
-such a column are inside the model already, and only the extra of a partly contacted column is
-added. The command runs a bench deck on the leaves with these estimates and refuses the run unless
-its DC operating point matches that of the same deck without them.
-"""
+"""Gate and local-metal resistance that the models and extraction leave out, lumped per device."""
 
 import argparse
 import math
@@ -14,8 +6,6 @@ import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy as np
 
 from . import geometry, sparam
 from .geometry import Collect, Copy, Cuts, Parallel, Wire
@@ -592,17 +582,13 @@ def balance_terms(circuit, net):
         elif element.kind == "x" and KIT_DIODE.match(element.model) and not (first and second):
             terms.append((f"@d.{element.name}.d{element.model}[id]", -1 if first else 1))
         elif element.kind == "x" and MOS.match(element.model):
+            # ngspice gives a finger's channel current the same sign whichever way round it is
+            # written, so only a body (the follower's p-well) can be read here
+            if element.nodes.index(net) != 3 or element.nodes.count(net) != 1:
+                raise EstimateError(f"{element.name} has a drain, source or gate on {net}, whose DC "
+                                    "current cannot be read with its sign")
             device = f"@m.{element.name}.m{element.model}"
-            for position, node in enumerate(element.nodes):
-                if node != net:
-                    continue
-                if position == 0:
-                    terms.append((f"{device}[id]", -1))
-                elif position == 3:
-                    terms += [(f"{device}[{name}]", -sign) for name, sign in BODY]
-                else:
-                    raise EstimateError(f"{element.name} has its gate or source on {net}, whose DC "
-                                        "current ngspice does not report")
+            terms += [(f"{device}[{name}]", -sign) for name, sign in BODY]
         else:
             raise EstimateError(f"cannot take the DC current of {element.name} ({element.model or element.kind}) on {net}")
     if not terms:

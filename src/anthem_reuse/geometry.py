@@ -1,8 +1,4 @@
-"""Drawn geometry of the RF devices of the four drawn leaves, as the scripts in layout/ draw them.
-
-Lengths are in microns. A column's spans are measured from its row's centre, along the finger's
-width, and a strap's or bar's spans along the row, in the leaf's own coordinates.
-"""
+"""Drawn geometry of the RF devices of the four drawn leaves, as the scripts in layout/ draw them."""
 
 import math
 from dataclasses import dataclass
@@ -52,10 +48,9 @@ def finger_pitch(length, fingers):
     return 2 * (end + 0.145)
 
 
-def finger_centres(centre, fingers, length, first=0, last=None):
+def finger_centres(centre, fingers, length):
     pitch = finger_pitch(length, fingers)
-    last = fingers - 1 if last is None else last
-    return [centre + (k + 0.5 - fingers / 2) * pitch for k in range(first, last + 1)]
+    return [centre + (k + 0.5 - fingers / 2) * pitch for k in range(fingers)]
 
 
 def column_centres(centre, fingers, length, indices):
@@ -103,7 +98,8 @@ class Parallel:
     paths: tuple
 
 
-# devices
+# devices, in microns: a column's spans from its row's centre along the finger's width, a strap's
+# or bar's along the row in the leaf's own coordinates
 
 @dataclass(frozen=True)
 class Column:
@@ -181,9 +177,9 @@ def exits_at(xs, layer="via1", drawn=0.26):
 # halves of 32 at x = -9.3 and 9.3, y = 5.57, and M3 of 64 at y = 12.17
 
 M1_FINGERS = [k for k in range(1, 67) if k not in (33, 34)]
-M1_X = {k: x for k, x in zip(range(68), finger_centres(0.0, 68, 0.15))}
+M1_X = dict(enumerate(finger_centres(0.0, 68, 0.15)))
 NX_LINKS = [M1_X[k] for k in (9, 25, 42, 58)]
-GN_BOTTOM = [k for k in list(range(2, 31, 2)) + list(range(36, 65, 2))]
+GN_BOTTOM = [*range(2, 31, 2), *range(36, 65, 2)]
 GN_TOP = [k for k in GN_BOTTOM if all(abs(M1_X[k] - link) >= 0.8 for link in NX_LINKS)]
 M1_SPAN = (M1_X[1], M1_X[66])
 GN_TOP_LEFT = [M1_X[k] for k in GN_TOP if M1_X[k] < 0]
@@ -191,7 +187,7 @@ GN_TOP_LEFT = [M1_X[k] for k in GN_TOP if M1_X[k] < 0]
 M2_HALF = finger_centres(-9.3, 32, 0.15)
 M2_NX = column_centres(-9.3, 32, 0.15, range(0, 33, 2))
 M2_OUT1 = column_centres(-9.3, 32, 0.15, range(1, 32, 2))
-M2_RAIL = (finger_centres(-9.3, 32, 0.15)[1], finger_centres(9.3, 32, 0.15)[31])
+M2_RAIL = (M2_HALF[1], finger_centres(9.3, 32, 0.15)[31])
 
 M3_X = finger_centres(0.0, 64, 0.15)
 M3_STACKS = M3_X[1::2]
@@ -200,7 +196,7 @@ M3_OUT1 = column_centres(0.0, 64, 0.15, range(1, 64, 2))
 # OUT1's metal3 verticals at both row ends, between M2's buses and M3's
 OUT1_LEFT = (-16.65, -16.15)
 OUT1_RIGHT = (16.15, 16.65)
-OUT1_VERTICAL = Wire("rm3", 11.32 - 6.22, 0.5)
+OUT1_VERTICALS = Wire("rm3", 11.32 - 6.22, 0.5, parallel=2)
 
 # each NX link: via2 onto metal3 from M1's strap at y = 1.05 up to M2's at 4.57, via2 down
 NX_LINK = (Cuts("rcvia2", 1), Wire("rm3", 4.57 - 1.05, 0.4), Cuts("rcvia2", 1))
@@ -234,7 +230,7 @@ M2 = Device(
     # row end's vertical, and the verticals join M3's bus, where OUT1 is taken
     Terminal("OUT1", 32, Column((-0.765, 1.105), (0.5, 0.8), (0.52, 0.78), via2=1), path=(
         Collect("rm3", 0.34, (M2_OUT1[0], M2_OUT1[-1]), (OUT1_LEFT,), parallel=2),
-        Wire(OUT1_VERTICAL.sheet, OUT1_VERTICAL.length, OUT1_VERTICAL.width, parallel=2),
+        OUT1_VERTICALS,
     )),
     Terminal("nx", 34, Column((-1.785, 1.785), (-1.69, 1.69), (-1.13, -0.87)), path=(
         Collect("rm2", 0.5, (M2_NX[0], M2_NX[-1]), exits_at(NX_LINKS[:2], "via2", 0.28), parallel=2),
