@@ -358,8 +358,10 @@ SF2_SINK = Device(
 
 DEVICES = (M1, M2, M3, SF1, SF1_SINK, SF2, SF2_SINK)
 
-# The bias diode M1D with its cascode M2D, and the replica, draw their columns by the same calls
-# as the stack, so that the mirror and the replica loop see the stack's own drops
+# The replica draws its columns by the same calls as the stack, and the bias diode M1D with its
+# cascode M2D sits in the stack's rows, so they take the stack's figures and the mirror and the
+# replica loop see the stack's own drops. M1D's drain column (nine licons, one mcon) and M2D's
+# generator columns differ from the stack's, which is left out: both carry DC only.
 COPIES = (
     Copy("M1D", "lna_input", "nfet", 2, "IBN", "nxd", "VSS", "M1"),
     Copy("M2D", "lna_input", "nfet", 2, "VCAS", "IBN", "nxd", "M2"),
