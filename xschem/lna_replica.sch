@@ -1,41 +1,45 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {one-eighth replica of the input stack} -300 -420 0 0 0.5 0.5 {}
-T {same unit fingers as M1, M2, M3, so the ratio is a count of units} -300 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3R L=0.15 W=32 nf=8 mult=1
+T {One-eighth replica of the input stack} -400 -240 0 0 0.4 0.4 {}
+T {Unit fingers as in M1, M2 and M3, so the ratio is a count of units} -400 -195 0 0 0.2 0.2 {}
+T {8 of M3's 64 fingers} 260 -165 0 0 0.2 0.2 {}
+T {8 of M2's 64 fingers} 260 -25 0 0 0.2 0.2 {}
+T {8 of M1's 64 fingers} 260 115 0 0 0.2 0.2 {}
+N -400 -260 420 -260 {lab=VDD}
+N -400 260 420 260 {lab=VSS}
+N 120 -260 120 -170 {lab=VDD}
+N 120 -110 120 -30 {lab=VREP}
+N 120 30 120 110 {lab=NXR}
+N 120 170 120 260 {lab=VSS}
+N 120 -140 240 -140 {lab=VDD}
+N 240 -260 240 -140 {lab=VDD}
+N 120 0 240 0 {lab=VSS}
+N 240 0 240 260 {lab=VSS}
+N 120 140 240 140 {lab=VSS}
+N 120 -70 420 -70 {lab=VREP}
+N -300 -140 80 -140 {lab=VBP}
+N -300 0 80 0 {lab=VCAS}
+N -300 140 80 140 {lab=VBN}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -140 0 0 {name=M3R L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {8 of M3's 64 fingers} 60 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -230 0 1 {name=p1 lab=VDD}
-C {lab_pin.sym} 20 -200 0 1 {name=p2 lab=VDD}
-C {lab_pin.sym} 20 -170 0 1 {name=p3 lab=VREP}
-C {lab_pin.sym} -20 -200 0 0 {name=p4 lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2R L=0.15 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M2R L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 of M2's 64 fingers} 60 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 1 {name=p5 lab=VREP}
-C {lab_pin.sym} 20 0 0 1 {name=p6 lab=VSS}
-C {lab_pin.sym} 20 30 0 1 {name=p7 lab=NXR}
-C {lab_pin.sym} -20 0 0 0 {name=p8 lab=VCAS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1R L=0.15 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 140 0 0 {name=M1R L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 of M1's 64 fingers} 60 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 170 0 1 {name=p9 lab=NXR}
-C {lab_pin.sym} 20 200 0 1 {name=p10 lab=VSS}
-C {lab_pin.sym} 20 230 0 1 {name=p11 lab=VSS}
-C {lab_pin.sym} -20 200 0 0 {name=p12 lab=VBN}
-C {iopin.sym} -300 -300 0 1 {name=p50 lab=VREP}
-C {iopin.sym} -300 -270 0 1 {name=p51 lab=VBN}
-C {iopin.sym} -300 -240 0 1 {name=p52 lab=VCAS}
-C {iopin.sym} -300 -210 0 1 {name=p53 lab=VBP}
-C {iopin.sym} -300 -180 0 1 {name=p54 lab=VDD}
-C {iopin.sym} -300 -150 0 1 {name=p55 lab=VSS}
+C {iopin.sym} 420 -70 0 0 {name=p1 lab=VREP}
+C {iopin.sym} -300 140 0 1 {name=p2 lab=VBN}
+C {iopin.sym} -300 0 0 1 {name=p3 lab=VCAS}
+C {iopin.sym} -300 -140 0 1 {name=p4 lab=VBP}
+C {iopin.sym} -400 -260 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -400 260 0 1 {name=p6 lab=VSS}
+C {lab_wire.sym} 120 70 0 0 {name=l1 sig_type=std_logic lab=NXR}
