@@ -1,63 +1,76 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {feedback follower SF1, RF with CF into GN} -40 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cs1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -120 0 0 0 {name=Cs2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -120 -30 0 1 {name=l3 lab=GATE}
-C {lab_pin.sym} -120 30 0 1 {name=l4 lab=OUT1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=GATE}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=OUT1}
+T {Feedback follower SF1} -440 -240 0 0 0.4 0.4 {}
+T {RF and CF from its source into GN through Cfb} -440 -195 0 0 0.2 0.2 {}
 T {Cs, 2 x 1 pF units, 46x SF1 Cgg
-0.26 MHz with RG, bottom plates on OUT1} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 160 0 0 0 {name=RG W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 160 -30 0 1 {name=l10 lab=VBSF}
-C {lab_pin.sym} 160 30 0 1 {name=l11 lab=GATE}
-C {lab_pin.sym} 140 0 0 0 {name=l12 lab=VSS}
-T {300k, below the GN corner
-by 13 with Cgn in} 120 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MSF L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l20 lab=VDD}
-C {lab_pin.sym} 300 0 0 0 {name=l21 lab=GATE}
-C {lab_pin.sym} 340 30 0 1 {name=l22 lab=SOURCE}
-C {lab_pin.sym} 340 0 0 1 {name=l23 lab=VSS}
-T {5 um fingers
-gm 16 mS at 1.5 mA
-Cgg 43 fF} 280 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSINK L=1 W=120 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l30 lab=SOURCE}
-C {lab_pin.sym} 480 0 0 0 {name=l31 lab=VNSINK}
-C {lab_pin.sym} 520 30 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 520 0 0 1 {name=l33 lab=VSS}
-T {60 units of the
-VNSINK reference, 1.5 mA at tt
-L=1 for low gm per mA: less noise} 460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 680 0 0 0 {name=RF W=2.85 L=2.1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 680 -30 0 1 {name=l40 lab=SOURCE}
-C {lab_pin.sym} 680 30 0 1 {name=l41 lab=FB}
-C {lab_pin.sym} 660 0 0 0 {name=l42 lab=VSS}
-T {about 380 ohm at tt,
+0.26 MHz with RG
+bottom plates on OUT1} -300 20 0 0 0.2 0.2 {}
+T {300 k, below the GN corner
+by 13 with Cgn in} 0 -180 0 0 0.2 0.2 {}
+T {5 um fingers, gm 16 mS
+at 1.5 mA, Cgg 43 fF} 360 -130 0 0 0.2 0.2 {}
+T {60 units of the VNSINK
+reference, 1.5 mA at tt
+L=1 for low gm per mA
+and so less noise} 360 100 0 0 0.2 0.2 {}
+T {about 380 ohm at tt
 114 ohm per um of L
-plus the 115 ohm heads} 640 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CF model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 1 {name=l50 lab=FB}
-C {lab_pin.sym} 840 30 0 1 {name=l51 lab=SOURCE}
-T {40 fF: feedback at the band top,
-traded against S21 there} 810 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=Cfb1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=Cfb2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l62 lab=FB}
-C {lab_pin.sym} 1100 30 0 1 {name=l63 lab=GN}
-C {lab_pin.sym} 980 -30 0 1 {name=l60 lab=FB}
-C {lab_pin.sym} 980 30 0 1 {name=l61 lab=GN}
+plus the 115 ohm heads} 595 115 0 0 0.2 0.2 {}
+T {40 fF, feedback at the band top
+traded against S21 there} 800 -70 0 0 0.2 0.2 {}
 T {Cfb, 2 x 1 pF units, dominant
-corner, 4 MHz with the 20k at GN} 950 60 0 0 0.2 0.2 {}
-C {iopin.sym} 1200 0 0 0 {name=p70 lab=OUT1}
-C {iopin.sym} 1200 40 0 0 {name=p71 lab=GN}
-C {iopin.sym} 1200 80 0 0 {name=p72 lab=VBSF}
-C {iopin.sym} 1200 120 0 0 {name=p73 lab=VNSINK}
-C {iopin.sym} 1200 160 0 0 {name=p74 lab=VDD}
-C {iopin.sym} 1200 200 0 0 {name=p75 lab=VSS}
+corner, 4 MHz with the 20 k at GN} 900 20 0 0 0.2 0.2 {}
+N -440 -260 1200 -260 {lab=VDD}
+N -440 300 1200 300 {lab=VSS}
+N -440 0 -120 0 {lab=OUT1}
+N -300 -100 -300 -80 {lab=GATE}
+N -300 -20 -300 0 {lab=OUT1}
+N -120 -100 -120 -80 {lab=GATE}
+N -120 -20 -120 0 {lab=OUT1}
+N -300 -100 180 -100 {lab=GATE}
+N 40 -100 40 -80 {lab=GATE}
+N 40 -20 40 40 {lab=VBSF}
+N 40 40 80 40 {lab=VBSF}
+N 0 -50 20 -50 {lab=VSS}
+N 0 -50 0 300 {lab=VSS}
+N 120 120 180 120 {lab=VNSINK}
+N 220 -260 220 -130 {lab=VDD}
+N 220 -70 220 90 {lab=SOURCE}
+N 220 150 220 300 {lab=VSS}
+N 220 -100 340 -100 {lab=VSS}
+N 340 -100 340 300 {lab=VSS}
+N 220 120 340 120 {lab=VSS}
+N 220 0 780 0 {lab=SOURCE}
+N 580 0 580 20 {lab=SOURCE}
+N 580 80 580 100 {lab=FB}
+N 560 50 560 300 {lab=VSS}
+N 780 0 780 20 {lab=SOURCE}
+N 780 80 780 100 {lab=FB}
+N 580 100 1080 100 {lab=FB}
+N 900 100 900 160 {lab=FB}
+N 900 220 900 240 {lab=GN}
+N 1080 100 1080 160 {lab=FB}
+N 1080 220 1080 240 {lab=GN}
+N 900 240 1200 240 {lab=GN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -50 0 0 {name=Cs1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -50 0 0 {name=Cs2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 40 -50 2 1 {name=RG W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MSF L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MSINK L=1 W=120 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 580 50 0 0 {name=RF W=2.85 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 50 2 1 {name=CF model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 190 0 0 {name=Cfb1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 190 0 0 {name=Cfb2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {iopin.sym} -440 0 0 1 {name=p1 lab=OUT1}
+C {iopin.sym} 1200 240 0 0 {name=p2 lab=GN}
+C {iopin.sym} 80 40 0 0 {name=p3 lab=VBSF}
+C {iopin.sym} 120 120 0 1 {name=p4 lab=VNSINK}
+C {iopin.sym} -440 -260 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -440 300 0 1 {name=p6 lab=VSS}
+C {lab_wire.sym} 220 40 0 0 {name=l1 sig_type=std_logic lab=SOURCE}
+C {lab_wire.sym} 900 130 0 0 {name=l2 sig_type=std_logic lab=FB}
+C {lab_wire.sym} 140 -100 0 0 {name=l3 sig_type=std_logic lab=GATE}
