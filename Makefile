@@ -8,7 +8,7 @@ CONFIG := signoff/lna.toml
 BENCH ?= sparam
 CORNER ?= tt
 
-.PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep ground-sweep clean touchstone plots leaf-views
+.PHONY: netlists layout test sim signoff check crossings gate-resistance power-sweep ground-sweep clean touchstone plots leaf-views sheets
 
 # xschem wants a writable HOME holding .xschem, and an empty or unset HOME would put that at
 # /.xschem, so such a HOME (or one that can't be written) is swapped for one under build/
@@ -95,3 +95,11 @@ plots:
 leaf-views: layout
 	@[ -n "$(PYTHON_EXE)" ] || { echo "leaf-views: PYTHON_EXE must name a Python with KLayout's module"; exit 1; }
 	$(PYTHON_EXE) scripts/leaf_views.py
+
+# the leaf schematics as pictures for the datasheet, committed in doc/sheets/ and written by
+# scripts/sheets.py, which draws xschem's SVG of each sheet with ImageMagick
+sheets: $(CELLS:%=doc/sheets/%.png)
+
+doc/sheets/%.png: xschem/%.sch scripts/sheets.py
+	@mkdir -p "$(XSCHEM_HOME)/.xschem"
+	HOME="$(XSCHEM_HOME)" python3 scripts/sheets.py --rcfile $(XSCHEMRC) --out doc/sheets $*

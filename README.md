@@ -103,7 +103,7 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the six leaf cells with their symbols. `lna_bias` and `lna_ota` are typed out by the scripts in `xschem/typeset/`, and a test holds them equal |
+| `xschem/` | the seven leaf cells with their symbols. Every sheet but `lna_decap` is drawn by hand with wires, and `make sheets` writes a picture of each into `doc/sheets/` |
 | `spice/` | `lna_core` (the four drawn leaves, with the estimated rail resistances and the buffer's isolated-well junction) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
 | `layout/` | one Magic script for each drawn leaf, and `lib.tcl` with the drawing helpers they share |
 | `benches/` | the ngspice benches that signoff runs (whole IP, and one for each drawn leaf), the crossing, gate-resistance and power-sweep scripts, and `benches/blocks/` with the block testbenches |
