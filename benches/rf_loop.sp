@@ -33,7 +33,7 @@ Cwire_vbp VBP 0 10f
 Xota VREP VBP VTAIL VDD 0 lna_ota
 Xbias VDD 0 0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD 0 lna_bias
 Xdecap VDD 0 VDD 0 lna_decap
-Cplate_vssb 0 0 147f
+Cplate_vssb 0 0 82f
 Xtiewell 0 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=81 perim=36
 Xtiednw 0 VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=121 perim=44
 Cwire_in IN 0 15f

@@ -168,14 +168,16 @@ rect metal3 -16.0 [expr {$y3 + 0.05}] 19.6 [expr {$y3 + 1.45}]
 rect metal3 16.95 [expr {$y3 - 0.3}] 19.6 [expr {$y3 + 2.0}]
 cut via2 0 [expr {$y3 + 0.95}] 31.4 0.32
 
-# NX links from M1's strap to M2's
+# NX links from M1's strap to M2's. Each end takes a row of seven via2 cuts along its strap,
+# because each link carries a quarter of the stack's current and single cuts put 3.5 ohm in
+# series with M1's drain at the high corner.
 set nxlinks {}
 foreach k {9 25 42 58} {lappend nxlinks [finger_x $m1 $k]}
 foreach x $nxlinks {
     foreach y [list 1.05 [expr {$y2 - 1.0}]] {
-        cut metal2 $x $y 0.38 0.38
-        cut via2 $x $y 0.28 0.28
-        cut metal3 $x $y 0.4 0.4
+        cut metal2 $x $y 2.78 0.38
+        cut via2 $x $y 2.68 0.28
+        cut metal3 $x $y 2.8 0.4
     }
     rect metal3 [expr {$x - 0.2}] 1.05 [expr {$x + 0.2}] [expr {$y2 - 1.0}]
 }

@@ -17,9 +17,10 @@ Xbias TRIM2 TRIM1 TRIM0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD VSS lna_bias
 * core's ground pins. Each pair is decoupled on chip to itself alone.
 Xdecap VDD VSS VDDB VSSB lna_decap
 
-* The buffer decoupling's nine metal3 bottom plates sit on VSSB over the core's substrate: about
-* 917 um2 and 121 um of edge a unit at 12.37 aF/um2 and 40.99 aF/um (the kit's Magic figures).
-Cplate_vssb VSSB VSS 147f
+* The buffer decoupling's five metal3 bottom plates (one plain unit and four stacked snubber
+* units) sit on VSSB over the core's substrate: about 917 um2 and 121 um of edge a unit at
+* 12.37 aF/um2 and 40.99 aF/um, the kit's Magic figures.
+Cplate_vssb VSSB VSS 82f
 
 * DTIEA's isolated p-well on VSSB (9 x 9 um) in a deep n-well on VDDB (11 x 11 um), from the kit's
 * well diodes, since lna_decap is a schematic

@@ -35,8 +35,8 @@ T {4.25 units
 59 uA} 1230 -1152 0 0 0.2 0.2 {}
 T {M2 at its
 current density} 1230 -992 0 0 0.2 0.2 {}
-T {3.75 k, Vdsat of
-M1 plus 50 mV} 1235 -893 0 0 0.2 0.2 {}
+T {7 k: M1 0.15 to 0.25 V
+above its Vdsat} 1235 -893 0 0 0.2 0.2 {}
 T {3 pF decoupling} 1455 -985 0 0 0.2 0.2 {}
 T {trim inverters} -60 -820 0 0 0.25 0.25 {}
 T {trimmed IBN mirror, 14 + code units of one 8/2 finger pair} 960 -840 0 0 0.25 0.25 {}
@@ -308,7 +308,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 720 -380 0 0 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -1180 0 0 {name=MPC L=2 W=68 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -1300 0 0 {name=MWCAS L=0.15 W=34 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -1020 0 0 {name=MC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1220 -920 0 0 {name=RX W=1 L=10.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 -920 0 0 {name=RX W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1020 0 0 {name=CCAS model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPN L=2 W=58 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -20 0 0 {name=MWNS L=0.15 W=29 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -198,15 +198,17 @@ OUT1_LEFT = (-16.65, -16.15)
 OUT1_RIGHT = (16.15, 16.65)
 OUT1_VERTICALS = Wire("rm3", 11.32 - 6.22, 0.5, parallel=2)
 
-# each NX link: via2 onto metal3 from M1's strap at y = 1.05 up to M2's at 4.57, via2 down
-NX_LINK = (Cuts("rcvia2", 1), Wire("rm3", 4.57 - 1.05, 0.4), Cuts("rcvia2", 1))
+# each NX link: a row of seven via2 onto metal3 from M1's strap at y = 1.05, up to M2's at 4.57,
+# and seven down
+NX_LINK_VIA = 2.68
+NX_LINK = (Cuts("rcvia2", 7), Wire("rm3", 4.57 - 1.05, 0.4), Cuts("rcvia2", 7))
 
 STACK = ("via1", "via2", "via3")
 
 M1 = Device(
     "M1", "lna_input", "nfet", 64, 4.0, 0.15, "GN",
     Terminal("nx", 32, Column((-1.785, 1.785), (-1.69, 1.69), (0.92, 1.18)), path=(
-        Collect("rm2", 0.5, (-15.36, 15.36), exits_at(NX_LINKS, "via2", 0.28)),
+        Collect("rm2", 0.5, (-15.36, 15.36), exits_at(NX_LINKS, "via2", NX_LINK_VIA)),
         Parallel((NX_LINK,) * 4),
     )),
     # VSS columns only: the row's strap to the port is Rstack_vss in lna_core
@@ -233,7 +235,7 @@ M2 = Device(
         OUT1_VERTICALS,
     )),
     Terminal("nx", 34, Column((-1.785, 1.785), (-1.69, 1.69), (-1.13, -0.87)), path=(
-        Collect("rm2", 0.5, (M2_NX[0], M2_NX[-1]), exits_at(NX_LINKS[:2], "via2", 0.28), parallel=2),
+        Collect("rm2", 0.5, (M2_NX[0], M2_NX[-1]), exits_at(NX_LINKS[:2], "via2", NX_LINK_VIA), parallel=2),
     )),
     Feed(bars=(
         # bottom bar: via1 on every other finger onto a metal2 rail 0.36 um wide, joined at the
