@@ -26,7 +26,7 @@ place sky130_fd_pr__res_high_po_0p35 32.5 30.0 l 27.53 nx 11 snake 1 viagl 80 vi
 # follower, CF and RF on its source side
 set msf [mos nfet 43.0 41.5 5 0.15 12]
 place sky130_fd_pr__cap_mim_m3_1 51.5 43.0 -turn sideways w 4.5 l 4.5
-place sky130_fd_pr__res_high_po_2p85 51.5 37.6 -turn {clockwise 90} l 2.9 viagl 80 viagr 80
+place sky130_fd_pr__res_high_po_2p85 51.5 37.6 -turn {clockwise 90} l 2.1 viagl 80 viagr 80
 
 # sink, five rows of twelve fingers
 set rows {33.0 28.6 24.2 19.8 15.4}

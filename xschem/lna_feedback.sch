@@ -17,8 +17,8 @@ T {60 units of the VNSINK
 reference, 1.5 mA at tt
 L=1 for low gm per mA
 and so less noise} 360 100 0 0 0.2 0.2 {}
-T {about 470 ohm at tt
-112 ohm per um of L
+T {about 380 ohm at tt
+114 ohm per um of L
 plus the 115 ohm heads} 595 115 0 0 0.2 0.2 {}
 T {40 fF, feedback at the band top
 traded against S21 there} 800 -70 0 0 0.2 0.2 {}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -50 0 0 {name=Cs2 model=cap_mim_m3_1 W=22
 C {sky130_fd_pr/res_high_po.sym} 40 -50 2 1 {name=RG W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MSF L=0.15 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MSINK L=1 W=120 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 580 50 0 0 {name=RF W=2.85 L=2.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 50 0 0 {name=RF W=2.85 L=2.1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 50 2 1 {name=CF model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 190 0 0 {name=Cfb1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 190 0 0 {name=Cfb2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
