@@ -9,11 +9,11 @@ T {Each rail's decoupling rings against its pins near 1 GHz (about 1.2 nH on the
 A few plain units hold the rails at RF, and series RC units near the rail's characteristic impedance damp the ring.
 Every MIM has its bottom plate on a ground, so the plates' substrate capacitance lands on VSS or VSSB.} -200 -270 0 0 0.3 0.3 {}
 T {core: 2 plain units, 3.6 pF} -40 70 0 0 0.25 0.25 {}
-T {core snubber: 12 units of 101 ohm and 1.8 pF, 8.4 ohm and 21.6 pF in all (Z0 about 7.7 ohm)} 180 70 0 0 0.25 0.25 {}
+T {core snubber: 12 units of 101 ohm and 1.8 pF, 8.4 ohm and 21.6 pF in all, against a rail Z0 of about 6.9 ohm (25.2 pF on 1.2 nH)} 180 70 0 0 0.25 0.25 {}
 T {res_high_po 5.73 x 0.5 um: its heads are in the kit's model, which gives 101 ohm at tt} 180 110 0 0 0.25 0.25 {}
 T {buffer: 1 plain unit} -40 410 0 0 0.25 0.25 {}
 T {buffer snubber: 4 stacked units, two 101 ohm in parallel over a cap_mim_m3_1 under a cap_mim_m3_2,
-12.6 ohm and 14.4 pF in all (Z0 about 11.8 ohm). Stacking halves the plates' area over the core's substrate.} 180 410 0 0 0.25 0.25 {}
+12.6 ohm and 14.4 pF in all, against a rail Z0 of about 9.6 ohm (16.2 pF on 1.5 nH). Stacking halves the plates' area over the core's substrate.} 180 410 0 0 0.25 0.25 {}
 T {ground tie} 2020 110 0 0 0.25 0.25 {}
 T {101 ohm: damps each domain
 through the other's pins} 1860 260 0 0 0.22 0.22 {}

@@ -11,3 +11,5 @@ The plates carry part of the output current's return from VSSB into the core's g
 ## Fix
 
 The buffer's series units stack a cap_mim_m3_2 over each cap_mim_m3_1, so 16.2 pF sit on five footprints, and the plate estimate in lna_top is 82 fF. The routes case with every estimate now gives at least 1.08 (near 10 GHz at tt and ff_cold). The kit's Magic rules have no spacing between capm and cap2m, so the stack is drawable, and the drawn decoupling is part of the whole macro.
+
+The margin is small. With more capacitance from VSSB to the core's substrate than the plates' 82 fF, the routes case with every estimate gave K 1.017 at 97 fF and 1.001 at 102 fF (tt, 9.5 GHz), and 0.999 at 107 fF (ff_cold). A VSSB pad, a shield under RFOUT's pad or VSSB routes over the core would each add to it, so the datasheet states the limit, and it stands in `signoff/pending`. A lower tie between the grounds (two 101 ohm in parallel) raised the routes case to 1.12 at ff_cold, but took the ground case to 0.99 near 10.4 GHz at ff_cold, so the tie stays at 101 ohm.

@@ -10,4 +10,4 @@ Each rail's decoupling rings against its pins. The core's 19.8 pF sees about 1.2
 
 ## Fix
 
-lna_decap now damps each rail near its characteristic impedance. The core has two plain MIM units and twelve series units of 101 ohm (res_high_po 5.73 x 0.5 um, whose heads are in the kit's model) and 1.8 pF, which come to 8.4 ohm and 21.6 pF. The buffer has one plain unit and four series units of two such resistors over a stacked pair of MIMs, 12.6 ohm and 14.4 pF in all. The tie between the grounds is one res_high_po of 101 ohm. Among the splits tried, more of the decoupling in the series units gave the most margin near 1 GHz, and this one leaves the least of K and mu near 1 GHz at 1.41 (ground case, ff_cold) and 1.57 (supply case, ff_cold). The planted fault `snubber_short` draws the buffer's resistors in res_generic_po again, and `package_ground_k` catches it.
+lna_decap now damps each rail near its characteristic impedance. The core has two plain MIM units and twelve series units of 101 ohm (res_high_po 5.73 x 0.5 um, whose heads are in the kit's model) and 1.8 pF, which come to 8.4 ohm and 21.6 pF against the rail's new Z0 of about 6.9 ohm (25.2 pF in all). The buffer has one plain unit and four series units of two such resistors over a stacked pair of MIMs, 12.6 ohm and 14.4 pF in all, against about 9.6 ohm (16.2 pF in all). The tie between the grounds is one res_high_po of 101 ohm. Among the splits tried, more of the decoupling in the series units gave the most margin near 1 GHz, and this one leaves the least of K and mu near 1 GHz at 1.41 (ground case, ff_cold) and 1.57 (supply case, ff_cold). The planted fault `snubber_short` draws the buffer's resistors in res_generic_po again, and `package_ground_k` catches it.
