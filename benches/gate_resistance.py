@@ -8,15 +8,13 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from anthem_reuse import estimates, geometry
 from anthem_reuse.rawfile import read_raw
-from record import write
+from record import corners, revision, write
 
 CONFIG = Path("signoff/lna.toml")
-LIMITS = Path("signoff/lna.limits.toml")
 WORK = Path("build/gate_resistance")
 OUTPUT = Path("doc/gate-resistance.md")
 BREAKDOWN_CORNER = "ff_hot"
@@ -29,10 +27,6 @@ CHECKS = (("est_supply", "supply current (%)"), ("est_out1", "OUT1 (mV)"), ("est
           ("est_rfout_balance", "balance at RFOUT (% of SF2)"))
 SHOWN_FIGURES = ("rp1", "rcp1", "rcl1", "rl1", "rm1", "rm2", "rm3", "rm4", "rcvia", "rcvia2", "rcvia3",
                  "rdn", "rcn", "rdp", "rcp")
-
-
-def corners():
-    return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 
 
 def run_folder(config, bench, corner):
@@ -153,16 +147,6 @@ def breakdown(copy):
     if abs(sum(shares.values()) / total - 1) > 0.01:
         sys.exit(f"{raw}: the parts add up to {sum(shares.values()) / total:.3f} of the output noise")
     return {name: value / total for name, value in shares.items()}, None
-
-
-def revision():
-    """The commit the runs were made on, and whether files other than the records differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], capture_output=True, text=True)
-    if commit.returncode != 0 or changed.returncode != 0:
-        sys.exit(f"git cannot name the commit of the runs:\n{commit.stderr}{changed.stderr}")
-    name = f"commit {commit.stdout.strip()}"
-    return name + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def fixed(value, digits=2):

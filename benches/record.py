@@ -4,7 +4,28 @@
 import csv
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+LIMITS = Path("signoff/lna.limits.toml")
+
+
+def corners():
+    """The corners of the locked limits, in their order."""
+    names = [corner["name"] for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])]
+    if not names:
+        sys.exit(f"{LIMITS}: no [[corner]] entries")
+    return names
+
+
+def revision():
+    """The commit the runs were made on, and whether files other than the records differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], capture_output=True, text=True)
+    if commit.returncode != 0 or changed.returncode != 0:
+        sys.exit(f"git cannot name the commit of the runs:\n{commit.stderr}{changed.stderr}")
+    name = f"commit {commit.stdout.strip()}"
+    return name + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def sim_figures(config, bench, corner):
