@@ -1,6 +1,5 @@
-"""The largest common ground inductance that keeps K and mu above 1, before and after the buffer's
-own rail pair, on the package bench, and one wide sweep of the package bench with the estimated
-gate, contact and route resistances and route inductances added.
+"""How much common ground inductance the package model tolerates at each corner, and one wide sweep
+of the routes case with the resistance estimates and estimated routes between the leaves.
 
 Generated output: doc/ground-sweep.md, rewritten by each run of `make ground-sweep`.
 """
@@ -8,115 +7,77 @@ Generated output: doc/ground-sweep.md, rewritten by each run of `make ground-swe
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-import gate_resistance
-from anthem_reuse.sparam import (BAND, STABILITY_BAND, WIDE_STABILITY_BAND, band_values, db20,
+from anthem_reuse.sparam import (BAND, NOISE_FILE, PORT_FILES, WIDE_STABILITY_BAND, band_values, db20,
                                  read_network, read_noise_figure, stability)
-from record import write
+from record import corners, revision, write
 
 CONFIG = Path("signoff/lna.toml")
-DECK = Path("benches/package.sp")
+GROUND_DECK = Path("benches/package_ground.sp")
+ROUTES_DECK = Path("benches/package_routes.sp")
+BOARD = Path("benches/package_board.inc")
+SPICE = Path("spice")
 WORK = Path("build/ground_sweep")
 OUTPUT = Path("doc/ground-sweep.md")
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+WORKERS = 2
 
-# inductances in pH; the search stops at the step below
+# search range and resolution, in pH
 LARGEST_PH = 2000
 STEP_PH = 5
 
-# Routes that the leaves do not hold, until the macro is drawn: about 0.8 pH and 10 mohm a micron
+# Routes that the leaves do not hold until the macro is drawn: about 0.8 pH and 10 mohm a micron
 # of 5 um metal4 over the substrate, on lengths read from the leaves' sizes. Each entry is the
-# instance, its pin, the length in um.
+# instance, its pin and the length in um.
 ROUTES = (("Xfeedback", "OUT1", 40), ("Xfeedback", "GN", 40), ("Xbuffer", "OUT1", 60),
           ("Xbuffer", "RFOUT", 80))
 ROUTE_PH_UM = 0.8
 ROUTE_OHM_UM = 0.01
-# from each pin to its leaf, on wider rails
-RAIL_PH = 150
-RAIL_OHM = 0.3
-WIDE_TOP = 40e9
+
+NARROW_SWEEP = "ac lin 1991 0.1G 20G"
+WIDE_SWEEP = "ac lin 3991 0.1G 40G"
+TOPS = (10e9, 20e9, 40e9)
 
 
-def variant(deck, common_ph, one_pair):
-    """The package deck with the ground pins landing on a board node that reaches the ports' ground
-    through common_ph, and with one_pair the buffer's rails joined to the core's on chip."""
-    lines = []
-    pins = 0
-    for line in deck.splitlines():
-        words = line.split()
-        if words and re.fullmatch(r"Rvss\w*", words[0]):
-            if words[2] != "0":
-                sys.exit(f"{DECK}: ground pin {words[0]} does not land on the board's ground")
-            words[2] = "board"
-            pins += 1
-            line = " ".join(words)
-        if words and words[0].startswith("Xdut") and one_pair:
-            line = " ".join({"VDDB": "VDD", "VSSB": "VSS"}.get(word, word) for word in words)
-        if one_pair and words and words[0] in ("Lvssb", "Lvddb", "Cpad2"):
-            line = " ".join({"VDDB": "VDD", "VSSB": "VSS"}.get(word, word) for word in words)
-        if line.strip().lower() == ".control":
-            lines.append(f"Lcommon board 0 {common_ph}p" if common_ph else "Vcommon board 0 0")
-        lines.append(line)
-    if pins != 4:
-        sys.exit(f"{DECK}: expected four ground pins (Rvss...), found {pins}")
-    return "\n".join(lines).replace("../spice/lna_top.sp", str(Path("spice/lna_top.sp").resolve())) + "\n"
+# deck and configuration edits
+
+def replace_once(text, old, new, where):
+    if text.count(old) != 1:
+        sys.exit(f"{where}: expected {old!r} once, found it {text.count(old)} times")
+    return text.replace(old, new)
 
 
-def config_copy():
-    text = CONFIG.read_text()
-    old = f'deck = "{DECK}"'
-    if old not in text:
-        sys.exit(f"{CONFIG}: no bench with {old}")
-    return text.replace(old, f'deck = "{WORK}/package.sp"')
+def absolute_includes(text, folder, moved=None):
+    """text with every .include made absolute from folder, and each file of moved pointed at its copy."""
+    moved = {Path(old).resolve(): Path(new).resolve() for old, new in (moved or {}).items()}
+    found = []
+
+    def absolute(match):
+        path = (Path(folder) / match.group(1)).resolve()
+        found.append(path)
+        return f".include {moved.get(path, path)}"
+
+    text = re.sub(r"^\.include\s+(\S+)[ \t]*$", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
+    for path in moved:
+        if found.count(path) != 1:
+            sys.exit(f"{folder}: expected one .include of {path}, found {found.count(path)}")
+    return text
 
 
-def package_run(copy, corner):
-    """The package bench of copy at one corner: its run folder and its two-port."""
-    result = subprocess.run(["signoff", "sim", str(copy), "package", "--corner", corner],
-                            capture_output=True, text=True)
-    folder = Path(f"build/signoff/{copy.stem}.sim.package/spec/package/{corner}")
-    if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
-        sys.exit(f"signoff sim {copy} package at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    return folder, read_network(folder)
-
-
-def stable_margin(copy, corner):
-    """The lesser of K and mu from 0.1 to 10 GHz, from the run's own raw files."""
-    _, network = package_run(copy, corner)
-    k, mu, _ = stability(network)
-    return min(np.min(band_values(network.f, k, STABILITY_BAND, "K")),
-               np.min(band_values(network.f, mu, STABILITY_BAND, "mu")))
-
-
-def largest(margin):
-    """The largest inductance (pH) with margin above 1, by bisection, which assumes that K or mu
-    crosses 1 once; None where it is below 1 with none added. Also the margin with none added."""
-    at_zero = margin(0)
-    if at_zero <= 1:
-        return None, at_zero
-    if margin(LARGEST_PH) > 1:
-        return LARGEST_PH, at_zero
-    low, high = 0, LARGEST_PH
-    while high - low > STEP_PH:
-        middle = (low + high) / 2
-        if margin(middle) > 1:
-            low = middle
-        else:
-            high = middle
-    return low, at_zero
-
-
-def package_margin(copy, corner, one_pair):
-    deck = DECK.read_text()
-
-    def margin(common_ph):
-        (WORK / "package.sp").write_text(variant(deck, common_ph, one_pair))
-        return stable_margin(copy, corner)
-
-    return margin
+def with_common(deck, common_ph):
+    """The ground deck with Lcommon set to common_ph."""
+    lines = deck.splitlines()
+    places = [index for index, line in enumerate(lines) if line.split()[:1] == ["Lcommon"]]
+    if len(places) != 1:
+        sys.exit(f"{GROUND_DECK}: expected one Lcommon, found {len(places)}")
+    words = lines[places[0]].split()
+    if len(words) != 4:
+        sys.exit(f"{GROUND_DECK}: cannot read {lines[places[0]]!r}")
+    lines[places[0]] = " ".join(words[:3] + [f"{common_ph:g}p"])
+    return "\n".join(lines) + "\n"
 
 
 def with_routes(core):
@@ -135,113 +96,188 @@ def with_routes(core):
         lines[index] = " ".join(words)
         added += [f"Lroute_{inner} {pin} {inner}_l {length * ROUTE_PH_UM:g}p",
                   f"Rroute_{inner} {inner}_l {inner} {length * ROUTE_OHM_UM:g}"]
-    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
-    return "\n".join(lines[:end] + ["* routes, estimated"] + added + lines[end:]) + "\n"
+    end = next((k for k, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if end is None:
+        sys.exit("lna_core: no .ends")
+    return "\n".join(lines[:end] + ["* routes between the leaves, estimated"] + added + lines[end:]) + "\n"
 
 
-def absolute_includes(text, folder):
-    return re.sub(r"^\.include (\S+)", lambda m: f".include {(folder / m.group(1)).resolve()}", text,
-                  flags=re.M)
+def wide_board(board):
+    """The package model with both S-parameter sweeps taken to 40 GHz in the same 10 MHz steps."""
+    if board.count(NARROW_SWEEP) != 2:
+        sys.exit(f"{BOARD}: expected two sweeps '{NARROW_SWEEP}', found {board.count(NARROW_SWEEP)}")
+    return board.replace(NARROW_SWEEP, WIDE_SWEEP)
 
 
-def wide_deck(deck, top):
-    """The package deck on the routed lna_top, with each pin's route added, swept to WIDE_TOP."""
-    deck = deck.replace("../spice/lna_top.sp", str(top.resolve()))
-    deck, count = re.subn(r"^\.param lground=(\S+) lsupply=(\S+) rpin=(\S+)$",
-                          f".param lground={{\\1+{RAIL_PH}p}} lsupply={{\\2+{RAIL_PH}p}} rpin={{\\3+{RAIL_OHM}}}",
-                          deck, flags=re.M)
-    if count != 1:
-        sys.exit(f"{DECK}: no .param line with lground, lsupply and rpin")
-    deck, count = re.subn(r"^ac lin (\d+) 0\.1G 20G$", f"ac lin {round((WIDE_TOP - 0.1e9) / 10e6) + 1} 0.1G 40G",
-                          deck, flags=re.M)
-    if count != 2:
-        sys.exit(f"{DECK}: expected two AC sweeps to 20 GHz")
+def wide_files(folder):
+    """The routes deck on a routed lna_core and the wide package model, written into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    core, top, board, deck = (folder / name for name in ("lna_core.sp", "lna_top.sp", BOARD.name, ROUTES_DECK.name))
+    core.write_text(absolute_includes(with_routes((SPICE / "lna_core.sp").read_text()), SPICE))
+    top.write_text(absolute_includes((SPICE / "lna_top.sp").read_text(), SPICE, {SPICE / "lna_core.sp": core}))
+    board.write_text(wide_board(BOARD.read_text()))
+    deck.write_text(absolute_includes(ROUTES_DECK.read_text(), ROUTES_DECK.parent,
+                                      {SPICE / "lna_top.sp": top, BOARD: board}))
     return deck
 
 
-def wide_sweep(corner):
-    """K and mu over the three bands, S21 and NF, with the resistance estimates in, at one corner,
-    through the estimates bench (which refuses a run whose operating point moved)."""
-    spice = Path("spice")
-    (WORK / "lna_core.sp").write_text(absolute_includes(with_routes((spice / "lna_core.sp").read_text()), spice))
-    top = absolute_includes((spice / "lna_top.sp").read_text(), spice)
-    top = top.replace(str((spice / "lna_core.sp").resolve()), str((WORK / "lna_core.sp").resolve()))
-    (WORK / "lna_top.sp").write_text(top)
-    (WORK / "package.sp").write_text(wide_deck(DECK.read_text(), WORK / "lna_top.sp"))
+# runs
 
-    copy = WORK / "lna_wide.toml"
-    copy.write_text(gate_resistance.with_deck(CONFIG.read_text(), WORK / "package.sp"))
-    result = subprocess.run(["signoff", "sim", str(copy), "estimates", "--corner", corner],
+def run(config, bench, corner):
+    """One bench of config at one corner through signoff sim: its run folder, and the command's
+    reason when it refused the run."""
+    folder = Path(f"build/signoff/{Path(config).stem}.sim.{bench}/spec/{bench}/{corner}")
+    for name in (*PORT_FILES, NOISE_FILE, "command.log"):
+        (folder / name).unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
                             capture_output=True, text=True)
-    folder = Path(f"build/signoff/{copy.stem}.sim.estimates/spec/estimates/{corner}")
-    if result.returncode not in (0, 1) or not (folder / "sp_port2.raw").exists():
-        sys.exit(f"signoff sim {copy} estimates at {corner} failed or was refused:\n{result.stdout}\n{result.stderr}")
-    network = read_network(folder)
+    output = f"{result.stdout}\n{result.stderr}"
+    log = folder / "command.log"
+    errors = [line[len("error: "):] for line in log.read_text().splitlines()
+              if line.startswith("error: ")] if log.exists() else []
+
+    # signoff sim exits 1 when a row is missed or a command fails, 2 when it can't run
+    if result.returncode not in (0, 1):
+        sys.exit(f"signoff sim {config} {bench} at {corner} could not run:\n{output}")
+    if errors and "refused" in errors[0]:
+        return folder, errors[0]
+    if errors or not all((folder / name).exists() for name in (*PORT_FILES, NOISE_FILE)):
+        sys.exit(f"signoff sim {config} {bench} at {corner} failed:\n{output}\n" + "\n".join(errors))
+    return folder, None
+
+
+def least_k_mu(network, band):
     k, mu, _ = stability(network)
-    found = {}
-    for band in (STABILITY_BAND, WIDE_STABILITY_BAND, (0.1e9, WIDE_TOP)):
-        found[band[1]] = (np.min(band_values(network.f, k, band, "K")),
-                          np.min(band_values(network.f, mu, band, "mu")))
+    return (float(np.min(band_values(network.f, k, band, "K"))),
+            float(np.min(band_values(network.f, mu, band, "mu"))))
+
+
+def largest(margin):
+    """The largest inductance (pH) that keeps margin above 1, and the margin with none added.
+    The bisection assumes that K or mu crosses 1 once as the inductance grows. None when the margin
+    is not above 1 with none added, and LARGEST_PH when it is still above 1 there."""
+    at_zero = margin(0)
+    if at_zero <= 1:
+        return None, at_zero
+    if margin(LARGEST_PH) > 1:
+        return LARGEST_PH, at_zero
+    low, high = 0, LARGEST_PH
+    while high - low > STEP_PH:
+        middle = (low + high) // 2
+        if margin(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, at_zero
+
+
+def ground_search(corner):
+    # each corner has its own deck and configuration, since signoff sim empties its bench's folder
+    folder = WORK / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / GROUND_DECK.name
+    text = absolute_includes(GROUND_DECK.read_text(), GROUND_DECK.parent)
+    config = folder / f"ground_{corner}.toml"
+    config.write_text(replace_once(CONFIG.read_text(), f'deck = "{GROUND_DECK}"', f'deck = "{deck}"', CONFIG))
+
+    def margin(common_ph):
+        deck.write_text(with_common(text, common_ph))
+        run_folder, _ = run(config, "package_ground", corner)
+        return min(least_k_mu(read_network(run_folder), WIDE_STABILITY_BAND))
+
+    return largest(margin)
+
+
+def wide_sweep(deck, corner):
+    """K and mu least to each top, S21 least and NF greatest in the band, or the refusal's reason."""
+    config = deck.parent / f"wide_{corner}.toml"
+    config.write_text(replace_once(CONFIG.read_text(), f"--deck {ROUTES_DECK}", f"--deck {deck}", CONFIG))
+    folder, refusal = run(config, "package_routes", corner)
+    if refusal:
+        return None, refusal
+    network = read_network(folder)
     s21 = band_values(network.f, db20(network.s[:, 1, 0]), BAND, "S21")
     frequency, nf = read_noise_figure(folder)
-    return found, float(np.min(s21)), float(np.max(band_values(frequency, nf, BAND, "NF")))
+    found = {"least": [least_k_mu(network, (WIDE_STABILITY_BAND[0], top)) for top in TOPS],
+             "s21": float(np.min(s21)), "nf": float(np.max(band_values(frequency, nf, BAND, "NF")))}
+    return found, None
 
 
-def cell(found):
-    value, at_zero = found
+# the record
+
+def shown(value):
     if value is None:
-        return f"none (min of K and mu {at_zero:.2f} with none added)"
+        return "none"
     if value >= LARGEST_PH:
         return f"above {LARGEST_PH} pH"
-    return f"{value:.0f} pH"
+    return f"{value} pH"
 
 
 def main():
-    WORK.mkdir(parents=True, exist_ok=True)
-    copy = WORK / "lna_ground.toml"
-    copy.write_text(config_copy())
+    corner_list = corners()
+    commit = revision()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(corner_list, pool.map(ground_search, corner_list)))
+    deck = wide_files(WORK / "wide")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        wide = dict(zip(corner_list, pool.map(lambda corner: wide_sweep(deck, corner), corner_list)))
 
-    lines = ["| Corner | One rail pair | Buffer on its own rail pair |", "|---|---|---|"]
-    found = {}
-    for corner in CORNERS:
-        before = largest(package_margin(copy, corner, True))
-        found[corner] = largest(package_margin(copy, corner, False))
-        lines.append(f"| {corner} | {cell(before)} | {cell(found[corner])} |")
-    worst = min(CORNERS, key=lambda corner: found[corner][0] if found[corner][0] is not None else -1)
-
-    wide = ["| Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |",
-            "|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        bands, s21, nf = wide_sweep(corner)
-        wide.append(f"| {corner} | " + " | ".join(f"{k:.2f}, {mu:.2f}" for k, mu in bands.values())
-                    + f" | {s21:.2f} | {nf:.2f} |")
-
-    routes = ", ".join(f"{pin} at {instance[1:].lower()} {length} um" for instance, pin, length in ROUTES)
+    worst = min(corner_list, key=lambda corner: -1 if found[corner][0] is None else found[corner][0])
+    routes = ", ".join(f"{pin} at {instance[1:].lower()} ({length} um)" for instance, pin, length in ROUTES)
     text = [
         "# Common ground inductance",
         "",
-        "This file is generated by `make ground-sweep` (benches/ground_sweep.py), outside CI. It runs",
-        "the package bench with one more inductance, common to every ground pin, between the board",
-        "node where the pins land and the ground of the RF source and load, and finds by bisection",
-        f"(to {STEP_PH} pH) the largest value that keeps K and mu above 1 from 0.1 to 10 GHz. The one",
-        "rail pair joins VDDB to VDD and VSSB to VSS on chip, with the same pins and decoupling, which",
-        "is how the IP was wired before the buffer had its own pair. The search assumes that K or mu",
-        f"crosses 1 once as the inductance grows. The worst corner is {worst}, at {cell(found[worst])}.",
+        "This file is generated by `make ground-sweep` (benches/ground_sweep.py) from runs of",
+        f"`signoff sim` on copies of `{CONFIG}` and its package decks at {commit}, outside CI. Every",
+        "leaf on the signal path is extracted.",
         "",
-        *lines,
+        "## Largest common ground inductance",
         "",
-        "## With the estimated resistances and route inductances",
+        "In the package_ground bench every ground pin lands on one board node, which reaches the",
+        "ground of the RF source and load through one more inductance (Lcommon, 150 pH in the bench).",
+        "We rerun a copy of that bench with other values of Lcommon and find by bisection, to",
+        f"{STEP_PH} pH between 0 and {LARGEST_PH} pH, the largest value that keeps K and mu above 1",
+        "from 0.1 to 20 GHz, the band of the package family's rows. The bisection assumes that K or",
+        "mu crosses 1 once as the inductance grows, so a second unstable range above the value found",
+        "would go unseen. Where the margin is not above 1 with no inductance added, the table says so",
+        "and no search is made.",
         "",
-        "The same package bench, swept to 40 GHz, through the estimates bench: the gate, contact and",
-        "local-metal resistance of the drawn leaves lumped per device, on an operating point checked",
-        "against the same deck without them (`doc/gate-resistance.md`), and with",
-        f"routes between the leaves ({routes}) at {ROUTE_PH_UM} pH and {ROUTE_OHM_UM * 1000:g} mohm a",
-        f"micron, and {RAIL_PH} pH and {RAIL_OHM} ohm more in series with every pin for the rails from",
-        "the pins to the leaves. The lengths are read from the leaves' sizes, since the routes are not",
-        "drawn yet. K and mu are the least over 0.1 GHz to each top.",
-        "",
-        *wide,
+        "| Corner | Largest Lcommon | Least of K and mu with none added |",
+        "|---|---|---|",
     ]
+    for corner in corner_list:
+        value, at_zero = found[corner]
+        text.append(f"| {corner} | {shown(value)} | {at_zero:.2f} |")
+    text += [
+        "",
+        f"The worst corner is {worst}, at {shown(found[worst][0])}.",
+        "",
+        "## Routes case to 40 GHz",
+        "",
+        "The package_routes bench has 150 pH and 0.3 ohm of route from every pin to its leaf, and",
+        "runs through the estimates command. That command lumps the gate, contact and local-metal",
+        "resistance of the drawn leaves into each RF device, and refuses a run whose DC operating",
+        "point moved against the same deck without them (see the record \"Gate, contact and",
+        "local-metal resistance\"). Here the copy of lna_core also has the routes between the",
+        f"leaves that are not drawn yet: {routes}, at {ROUTE_PH_UM:g} pH and",
+        f"{ROUTE_OHM_UM * 1000:g} mohm a micron of 5 um metal4, with the lengths read from the",
+        "leaves' sizes. The sweep is taken to 40 GHz in 10 MHz steps. K and mu are the least from",
+        "0.1 GHz to each top, S21 the least and NF the greatest from 3.1 to 4.9 GHz.",
+        "",
+        "| Corner | K, mu to 10 GHz | to 20 GHz | to 40 GHz | S21 min (dB) | NF max (dB) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in corner_list:
+        figures, refusal = wide[corner]
+        if refusal:
+            text.append(f"| {corner} | refused | | | | |")
+            continue
+        text.append(f"| {corner} | " + " | ".join(f"{k:.2f}, {mu:.2f}" for k, mu in figures["least"])
+                    + f" | {figures['s21']:.2f} | {figures['nf']:.2f} |")
+    for corner in corner_list:
+        if wide[corner][1]:
+            text += ["", f"At {corner} the estimates command refused the run: {wide[corner][1]}"]
     return write(OUTPUT, text)
 
 
