@@ -22,6 +22,15 @@ and the on-chip decoupling), with the figures of the short runs that led to it. 
 worked by hand and made no runs of the project's tools. Figures in rows 16 to P6 come from the
 drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
 
+Rows 26 to 31 come from the review of the landed package fix, which ran the package cases on
+copies of the CI decks at every corner. Rows P7 to P13 come from one reviewer who read only the
+specification and a short plan of the change that answered them (the package family, the rail
+snubbers, the resistance estimates, the noise margin and the model's offset window). That
+reviewer worked by hand and with small ngspice decks of its own on idealised cases, and made
+no runs of the project's benches. Figures in rows 26 to P13 come from the drawn leaves
+extracted, with lna_ota, lna_bias and lna_decap as schematics, in ``signoff sim`` runs of the
+project's benches unless a row says otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -112,9 +121,10 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
      - The mismatch bench runs 30 samples at every corner. The model shifts OUT1 to both ends of
        its own corner's window (mean less and plus 3 sigma, -111 and +127 mV at ss_cold on the
        extracted leaves, -89 and +96 mV at tt), read from the project's rows model_offset_tt
-       to model_offset_ff_hot, which hold the mismatch run inside that window.
-     - Rows model_offset_tt, model_offset_ss_cold, model_offset_ss_hot, model_offset_ff_cold and
-       model_offset_ff_hot. Row ip1db.
+       to model_offset_ff_hot, which hold the mismatch run inside that window. Since row 29
+       the model shifts OUT1 to -150 and +150 mV at every corner, the limits of stack_offset.
+     - Row stack_offset at tt and the project's row stack_offset_corners at the other four
+       corners. Row ip1db.
    * - R3
      - The model's check against the transistors compared absolute gain at -22 dBm within
        1 dB, which passes when the small-signal error and the compression error cancel, even
@@ -181,7 +191,8 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        and drain columns are drawn by the same procedure as the stack's, so that the per-finger
        contact and li resistance matches too. At ss_cold the 3-sigma stack offset is 127.1 mV with
        the rails and 132.8 mV without them.
-     - Row model_offset_ss_cold, run with the rail resistances in lna_core.
+     - Row stack_offset_corners at ss_cold (once model_offset_ss_cold), run with the rail
+       resistances in lna_core.
    * - 14
      - The kit's generator draws a MIM of at most 30 um a side, so 45 um and 31.5 um capacitors
        could not be drawn as one device.
@@ -213,9 +224,8 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        each, its sink in an isolated p-well), its sink's gate takes VNSINK through 20 kohm, a
        100 ohm tie damps the core's rails, and lna_decap holds 19.8 pF (core) and 10.8 pF
        (buffer) of MIM with 1 ohm each. The one rail pair was unstable with no common ground
-       inductance at four corners; the split design keeps K and mu above 1 up to 20 pH
-       (ff_cold) of common ground inductance, and not with 150 pH of estimated rail route at
-       every pin, so its margin is thin and is listed in ``signoff/pending``.
+       inductance at four corners; the split design kept K and mu above 1 up to only 20 pH
+       (ff_cold) of common ground inductance. Rows 26 and 27 took that margin further.
      - Rows package_k, package_mu (0.1 to 10 GHz), package_k_20g and package_mu_20g at every
        corner. Planted faults ``buffer_rails.patch`` and ``ground_tie.patch``. The record
        "Common ground inductance". The notes "K below 1 on the package model with one rail
@@ -241,8 +251,8 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
        is missed. With every estimate the least S21 at ss_cold is 7.11 dB, below the
        specification's 8 dB, while the extracted leaves give 10.79 dB. The contact figures may
        count part of the models' own rdsw a second time.
-     - Row nf on the extracted leaves. ``make gate-resistance`` and its record "Gate and
-       contact resistance". Both misses are listed in ``signoff/pending``. The notes
+       Row 28 replaced these estimates, and row 29 took the noise figure further.
+     - Row nf on the extracted leaves, and the rows of row 28. The notes
        "Noise figure over 5 dB with the contact resistances counted", "Cascode bias held by the
        offset windows" and "Resistance runs settling with SF2 off".
    * - 19
@@ -338,5 +348,126 @@ drawn leaves extracted, with lna_ota, lna_bias and lna_decap as schematics.
      - lna_decap, a schematic, leaves out its MIM bottom plates' coupling to the substrate.
      - minor
      - lna_top carries an estimated 70 fF from VSSB to VSS for the buffer decoupling's plates.
-       The core decoupling's plates sit on its own ground through 1 ohm.
+       The core decoupling's plates sit on its own ground through 1 ohm. Since row 26 every
+       plate sits on a ground, and the buffer's five footprints give 82 fF (row 27).
      - The package rows.
+   * - 26
+     - The package rows held only at the nominal package. 150 pH more common ground took K to
+       -0.49 at 1.15 GHz (tt), and both supply pins on 1 nH of shared trace to -0.33 at 1.13 GHz
+       (tt). Each rail's decoupling rang against its pins near 1 GHz with a Q near 7 (core) and
+       11 (buffer), where the IP has more gain than in its band.
+     - critical
+     - lna_decap damps each rail near its characteristic impedance with series units of
+       res_high_po (101 ohm each, heads in the kit's model) and MIM beside a few plain units:
+       8.4 ohm and 21.6 pF on the core's rail, 12.6 ohm and 14.4 pF on the buffer's. The tie is
+       a res_high_po of 101 ohm. Gain below the band was not cut; S21 at 1.2 and 2.4 GHz is
+       printed as a record and the aim stands in ``signoff/pending``. The largest common ground
+       inductance with K and mu above 1 to 20 GHz is now 194 pH (ff_cold).
+     - Rows package_ground_k, package_ground_mu, package_supply_k and package_supply_mu (0.1 to
+       20 GHz, every corner). Planted fault ``snubber_short.patch``. The record "Common ground
+       inductance". The note "K below 1 near 1.1 GHz on the package family".
+   * - 27
+     - With every estimate and 150 pH and 0.3 ohm more at every pin, K was -1.00 at 8.6 GHz at
+       ss_cold.
+     - critical
+     - That run stood on the false operating point of row 28. With the estimates lumped and
+       checked, the first snubbed decoupling gave 0.97 near 10 GHz at ff_cold, because the
+       buffer decoupling's plates couple VSSB to the core's substrate and carry part of the
+       output current's return into M1's ground. The input's own ground pin was tried in
+       lna_core alone (ff_cold 0.90 to 0.99 without the estimates) and not taken. The buffer's
+       series units stack a cap_mim_m3_2 over each cap_mim_m3_1, which halves the plates to
+       82 fF, and K is now at least 1.07 in the routes case. The margin to more VSSB to VSS
+       capacitance is small (row P7).
+     - Rows package_routes_k and package_routes_mu (0.1 to 20 GHz, every corner, with the
+       estimates). The note "K below 1 near 10 GHz from the buffer decoupling's plates".
+   * - 28
+     - The resistance records rested on a point that broke Kirchhoff's current law at RFOUT and
+       counted the models' own contact resistance a second time.
+     - major
+     - The estimates count only each gate, the metal, vias and li above the diffusion contacts
+       and the extra of a partly contacted column, lumped per device. Every run with them is
+       refused unless the supply current is within 1 %, OUT1 and RFOUT within 10 mV, and the
+       currents at RFOUT balance, against the same deck without them.
+     - The estimates bench with the specification's S21, S11, NF, K and mu limits and its
+       operating-point rows at every corner. ``tests/test_estimates.py``. The record "Gate,
+       contact and local-metal resistance".
+   * - 29
+     - The noise margin at ff_hot was about 0.05 dB with the gates' resistance, and the
+       model's offset windows held back the cascode bias.
+     - major
+     - With the honest estimates the noise figure at ff_hot was 5.25 dB. The links between M1's
+       and M2's straps took rows of seven via2, and the cascode bias resistor went from 3.75 to
+       7 kohm, which gives 4.84 dB with the estimates. The aim of 4.7 dB is missed after three
+       recorded attempts and stands in ``signoff/pending``. The model's compression runs take
+       OUT1 to -150 and +150 mV at every corner, and its rows model_offset_* are gone.
+     - Row est_nf at every corner. Rows ip1db, model_compression, transistor_compression and
+       stack_offset_corners. The notes "Noise figure above 5 dB with the honest resistance
+       estimates" and "Noise figure aim with the estimates".
+   * - 30
+     - The leaf schematics were net-label grids, and three were typed out by a schematic writer.
+     - major
+     - Every leaf is drawn by hand in xschem with wires, the writer is gone, and the faults that
+       patched it patch the sheets. Each netlist stayed device for device the same.
+     - Each leaf's LVS. ``make sheets`` and the sheets in the datasheet.
+   * - 31
+     - The README's and the datasheet's results came from a run of an older design.
+     - minor
+     - Both tables and the plots are regenerated from the final CI run and name it.
+     - The results tables' own line naming their run.
+   * - P7
+     - The VSSB to VSS capacitance counts only the decoupling's plates (82 fF). A VSSB pad, a
+       shield under RFOUT's pad or VSSB routes over the core would add to it, and the routes
+       case crosses K = 1 at about 102 fF (tt, 9.5 GHz).
+     - major
+     - Confirmed in the routes bench with the estimates: 97 fF gave K 1.017 and 102 fF 1.001
+       at tt, 107 fF 0.999 at ff_cold. A tie of two 101 ohm in parallel raised the routes case
+       but took the ground case to 0.99 at ff_cold, and a second VSSB pin takes one of the
+       core's, which made it worse in an earlier run. The datasheet states the limit, and the
+       drawn macro must give the real figure.
+     - Listed in ``signoff/pending`` (package_coupling). The note on the plates' coupling.
+   * - P8
+     - The operating-point check cannot catch a wrong estimate: gates carry no DC and the
+       servo absorbs drain drops. An idealised SF2 shows a negative real gate impedance at
+       10 GHz that twice its gate estimate would hide.
+     - major
+     - The check guards the solver's point, not the figures. The figures have tests by hand
+       from the kit's numbers (M3's drain and SF2's gate at the high corner), tight enough to
+       catch a factor of 2, and the cut counts are checked against the drawn GDS. A bench of
+       each gate's real impedance was not built.
+     - ``tests/test_estimates.py``. The gate-impedance bench is not built.
+   * - P9
+     - Raising VCAS takes headroom from M2, so with OUT1 150 mV low M2 may reach its edge at
+       -22 dBm at ss_cold.
+     - major
+     - The model shifts OUT1 to -150 and +150 mV at every corner. It gives an input P1dB of
+       -20.4 dBm at ss_cold and -21.2 dBm at ss_hot, both at the low end, and the transistors
+       lose at most 0.77 dB at -22 dBm (ss_hot).
+     - Rows ip1db, model_compression and transistor_compression at every corner.
+   * - P10
+     - Thirty samples bound 3 sigma loosely: 124.5 mV measured at ss_cold may be 159 mV in
+       truth at 95 % confidence.
+     - minor
+     - The stack_offset limits and the sample count are the locked row's, and the model's
+       window is taken from them. Not changed.
+     - Rows stack_offset and stack_offset_corners.
+   * - P11
+     - The 20 GHz rows judge a netlist without route inductance or non-quasi-static effects,
+       where both ports are nearly lossless and K tends to 1.
+     - major
+     - The rows to 20 GHz are the project's, as the package family asks, and the specification's
+       rows stay at 10 GHz. The routes case with the estimates and the inter-leaf routes is
+       recorded to 40 GHz, where K and mu come to 0.98 to 1.01. A node-impedance bench was not
+       built.
+     - The record "Common ground inductance".
+   * - P12
+     - The snubbers' stated Z0 (7.7 and 11.8 ohm) belonged to the old capacitances.
+     - minor
+     - The sheet and the note give 6.9 and 9.6 ohm for 25.2 pF and 16.2 pF. The reviewer's own
+       rail runs found every rail damped (Q at most 1.06, and 1.69 for the shared-trace mode at
+       0.65 GHz, low resistors and -40 C).
+     - The package family's rows.
+   * - P13
+     - The added benches cost about 7.5 core-minutes.
+     - minor
+     - The whole of ``.ci/run`` is timed, and the README records it.
+     - The README's CI time.

@@ -12,39 +12,39 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it has the design for a new user, the ports, the operating conditions, every row at every corner and the main curves. The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota and lna_bias stay schematics. Every figure below comes from the runs of `signoff run` on each configuration that `.ci/run` made in a clean clone of commit 4dcdb67 (2026-12-24), unless the text says otherwise. Because two blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. The worst corner is given where a row holds at every corner.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the place to start: it has the design for a new user, the ports, the operating conditions, every row at every corner and the main curves. The four leaves on the signal path (lna_input, lna_feedback, lna_buffer and lna_replica) are drawn in Magic and simulated from their extracted netlists (capacitance only), while lna_ota, lna_bias and lna_decap stay schematics. Every figure below comes from the runs of `signoff run` on each configuration that `.ci/run` made in a clean clone of commit ab04dc5 with an empty HOME (2026-12-24), unless the text says otherwise. Because three blocks stay schematics, signoff's own tables label these figures "on the schematic", although the netlist of every drawn leaf in them is the extracted one. The worst corner is given where a row holds at every corner.
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
-| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 10.53 dB | ss_cold | extracted |
-| S11, greatest over the band | at most -6 dB | -7.61 dB | ss_cold | extracted |
-| Noise figure, greatest over the band | at most 5 dB | 4.74 dB | ff_hot | extracted |
-| Rollett K and mu, 0.1 to 10 GHz | above 1 | 7.15 and 1.44 | ss_cold | extracted |
-| Group-delay variation | within 50 ps | 4.54 ps | ss_cold | extracted |
-| Supply power at tt | at most 30 mW | 26.56 mW | tt | extracted |
-| Input P1dB at 4 GHz | at least -22 dBm | -20.00 dBm | ss_cold | model |
-| Model S21 against the transistors at 4 GHz | within 1 dB | 0.07 dB | tt | model |
-| Model compression at -22 dBm against the transistors (the project's own row) | within 0.3 dB | 0.06 dB | ss_cold | model |
-| The transistors' own compression at -22 dBm (the project's own row) | at most 1 dB | 0.61 dB | ss_cold | extracted |
-| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.59 dB (14.22 at tt) | ff_hot | extracted |
-| Start-up after the supply ramp | within 10 us | 3.60 us | ff_hot | extracted |
-| Replica and RF loop phase margins | at least 45 deg | 65.5 and 77.1 deg | ss_hot | extracted |
-| OUT1 less VDD/2 over 30 samples, mean plus 3 sigma | within 150 mV | 96.4 mV at tt, 127.1 mV at ss_cold | | extracted |
-| Noise figure, stretch | at most 4 dB at tt | 3.79 dB | tt | extracted |
-| S11, stretch | at most -10 dB at tt | -10.91 dB | tt | extracted |
+| S21, least over 3.1 to 4.9 GHz | at least 8 dB | 11.27 dB | ff_hot | extracted |
+| S11, greatest over the band | at most -6 dB | -8.95 dB | ss_cold | extracted |
+| Noise figure, greatest over the band | at most 5 dB | 4.45 dB | ff_hot | extracted |
+| Rollett K and mu, 0.1 to 10 GHz | above 1 | 6.87 and 1.48 | ss_cold | extracted |
+| Group-delay variation | within 50 ps | 3.39 ps | ss_cold | extracted |
+| Supply power at tt | at most 30 mW | 28.40 mW | tt | extracted |
+| Input P1dB at 4 GHz | at least -22 dBm | -21.18 dBm | ss_hot | model |
+| Model S21 against the transistors at 4 GHz | within 1 dB | below 0.001 dB | every corner | model |
+| Model compression at -22 dBm against the transistors (the project's own row) | within 0.3 dB | 0.17 dB | ss_cold | model |
+| The transistors' own compression at -22 dBm (the project's own row) | at most 1 dB | 0.77 dB | ss_hot | extracted |
+| Gain of a -30 dBm tone after power-up | at least 8 dB | 12.99 dB (14.78 at tt) | ff_hot | extracted |
+| Start-up after the supply ramp | within 10 us | 5.37 us | ss_cold | extracted |
+| Replica and RF loop phase margins | at least 45 deg | 65.7 deg (ss_hot) and 71.0 deg (ss_cold) | | extracted |
+| OUT1 less VDD/2 over 30 samples, mean less and plus 3 sigma | within 150 mV | -95.7 and 91.4 mV at tt, -124 and 125 mV at ss_cold | | extracted |
+| Noise figure, stretch | at most 4 dB at tt | 3.54 dB | tt | extracted |
+| S11, stretch | at most -10 dB at tt | -13.07 dB | tt | extracted |
 
-The estimated gate, contact and local-metal resistance of every RF device, which the models and extraction leave out, takes the noise figure at ff_hot to 5.54 dB and the least S21 at ss_cold to 7.11 dB (`make gate-resistance`, `doc/gate-resistance.md`). Both miss their aims after three recorded attempts and stand in `signoff/pending`. The table above is from the CI run of commit 4dcdb67, before the stack's current rose by an eighth and the buffer took its own rails; on this version the extracted leaves give 10.79 dB of S21 at ss_cold and 4.63 dB of noise figure at ff_hot.
+The kit's models have no gate resistance and the extraction is capacitance only, so the bench `estimates` adds what they leave out: each gate, the metal, vias and local interconnect above the diffusion contacts, and the extra of partly contacted columns, lumped into one resistor at each terminal of every device of the drawn leaves. It refuses a run whose DC operating point moved against the same deck without them (supply current within 1 %, OUT1 and RFOUT within 10 mV, and the currents at RFOUT balanced). The specification's RF limits hold on it as the project's own rows, at worst 10.90 dB of S21 (ff_hot), -8.02 dB of S11 (ss_cold) and 4.84 dB of noise figure (ff_hot). The aim of 4.7 dB there is missed after three recorded attempts and stands in `signoff/pending`. The reasoning and the figures per device are in `doc/gate-resistance.md` (`make gate-resistance`).
 
 Each drawn leaf also has its own configuration of kind analog, which holds its DRC, LVS and extraction and one row on that leaf alone, and ends in SIGNOFF PASS:
 
 | Leaf | Row (the project's own) | Limit | Figure | Where |
 |---|---|---|---|---|
-| lna_input | stack gain from IN to OUT1 at 4.9 GHz into the followers' load | at least 14 dB | 14.07 dB | ss_hot |
+| lna_input | stack gain from IN to OUT1 at 4.9 GHz into the followers' load | at least 14.7 dB | 14.85 dB | ff_hot |
 | lna_feedback | feedback transconductance at 4 GHz | at least 1.6 mS | 1.71 mS | ss_hot |
-| lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.16 dB | ff_hot |
+| lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.17 dB | ff_hot |
 | lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
 
-Six planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), the follower left on the core's rails (package_k), and the ground tie left out (package_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings`, and none missed a row (`doc/crossings.md`).
+Seven planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), the follower left on the core's rails (package_k), the ground tie left out (package_k), and the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on an earlier version of the design (`doc/crossings.md`), and have not been run again since the package work.
 
 The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -60,19 +60,20 @@ The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, s
 
 ## Integration in a package
 
-The IP is stable on a stated package model, which is its integration condition. Each ground pin reaches the board's ground through 0.5 nH and 50 mohm, and each supply pin the board's supply through 1 nH and 50 mohm. VSS takes three ground pins and VSSB one, and VDD and VDDB one supply pin each. The RF source, the load and their coupling capacitors sit on the board's ground, RFIN's pad on VSS and RFOUT's on VSSB (a shield on VSSB under the pad; with the pad on VSS instead the IP stays stable too). On chip, lna_decap decouples VDD to VSS with 19.8 pF and VDDB to VSSB with 10.8 pF, each through 1 ohm, and ties VSS to VSSB through 100 ohm and two anti-parallel diodes. The buffer has its own rail pair because its output current, returning through the core's ground pins, made the IP oscillate near 8 GHz. The rail clamps of each pair belong to the pad ring.
+The IP is stable on a stated package model, which is its integration condition. Each ground pin reaches the board's ground through 0.5 nH and 50 mohm, and each supply pin the board's supply through 1 nH and 50 mohm. VSS takes three ground pins and VSSB one, and VDD and VDDB one supply pin each. The RF source, the load and their coupling capacitors sit on the board's ground, RFIN's pad on VSS and RFOUT's on VSSB. The buffer has its own rail pair because its output current, returning through the core's ground pins, made the IP oscillate near 8 GHz. The rail clamps of each pair belong to the pad ring.
 
-The package bench (`signoff/lna.toml`, bench `package`, swept to 20 GHz) holds K and mu above 1 at every corner as the project's own rows. In `signoff sim` runs of commit 0f8bc8d on the extracted leaves:
+On chip, lna_decap damps each rail's decoupling near the rail's characteristic impedance, because plain decoupling rings against the pins near 1 GHz, where the IP has more gain than in its band. VDD has 3.6 pF of plain MIM and twelve series units of 101 ohm (res_high_po, whose heads are in the kit's model) and 1.8 pF, 8.4 ohm and 21.6 pF in all. VDDB has 1.8 pF plain and four series units of two 101 ohm over a stacked pair of MIMs, 12.6 ohm and 14.4 pF in all. Every MIM's bottom plate sits on a ground, and the stacking halves the buffer plates' area over the core's substrate (82 fF from VSSB to VSS, estimated in lna_top). VSS and VSSB are tied by 101 ohm and two anti-parallel diodes.
 
-| Corner | K min, 0.1 to 10 GHz | mu min | K min, 0.1 to 20 GHz | mu min | S21 min (dB) | S11 max (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.83 | 1.59 | 1.17 | 1.26 | 12.81 | -15.03 |
-| ss_cold | 1.83 | 1.53 | 1.14 | 1.21 | 10.91 | -10.63 |
-| ss_hot | 1.66 | 1.46 | 1.14 | 1.21 | 11.55 | -11.67 |
-| ff_cold | 1.74 | 1.54 | 1.21 | 1.34 | 13.88 | -17.33 |
-| ff_hot | 1.99 | 1.61 | 1.17 | 1.27 | 11.06 | -10.48 |
+Four package benches hold K and mu above 1 from 0.1 to 20 GHz at every corner as the project's own rows: the nominal model (`package`, also to 10 GHz), 150 pH more ground common to every ground pin (`package_ground`), both supply pins on one board trace of 1 nH and 0.1 ohm (`package_supply`), and 150 pH and 0.3 ohm more at every pin with the resistance estimates (`package_routes`). The least of each in the CI run of commit ab04dc5:
 
-`make ground-sweep` records the largest common ground inductance that keeps K and mu above 1 before and after the buffer's own rail pair, and a sweep to 40 GHz with every resistance estimate and estimated routes (`doc/ground-sweep.md`). The margin is thin: one rail pair was unstable with no added inductance at four corners, while the split design tolerates 20 pH (ff_cold) to 66 pH (ff_hot) more, and with the resistance estimates and 150 pH of estimated rail route at every pin it is unstable at ss_cold, ss_hot and ff_hot. This stands in `signoff/pending`.
+| Bench | K least, 0.1 to 20 GHz | mu least | Where | S21 least (dB) | NF greatest (dB) |
+|---|---|---|---|---|---|
+| package | 1.14 | 1.21 | ss_hot | 11.19 (ff_hot) | 4.62 (ff_hot) |
+| package_ground | 1.05 | 1.07 | ss_hot, ff_cold | 10.92 (ff_hot) | 4.68 (ff_hot) |
+| package_supply | 1.11 | 1.21 | ss_cold, ss_hot | 11.28 (ff_hot) | 4.62 (ff_hot) |
+| package_routes | 1.10 | 1.07 | ff_cold, tt | 10.57 (ff_hot) | 5.08 (ff_hot) |
+
+The noise figures on the package benches are records; the specification's noise row is taken on the ideal ground. `make ground-sweep` (`doc/ground-sweep.md`) finds that 194 pH (ff_cold) to 1101 pH (ff_hot) of common ground inductance keeps K and mu above 1 to 20 GHz, and sweeps the routes case with the estimates and the estimated routes between leaves to 40 GHz, where K and mu come to 0.98 to 1.01. The routes case is sensitive to capacitance from VSSB to the core's substrate: it holds up to about 102 fF, 20 fF more than the decoupling's plates, so VSSB's pad, any shield on VSSB and VSSB's routes must stay off the core's substrate. This stands in `signoff/pending` until the drawn macro gives the real figure.
 
 ## Running it
 
@@ -103,15 +104,15 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the seven leaf cells with their symbols. Every sheet but `lna_decap` is drawn by hand with wires, and `make sheets` writes a picture of each into `doc/sheets/` |
+| `xschem/` | the seven leaf cells with their symbols, each sheet drawn by hand with wires. `make sheets` writes a picture of each into `doc/sheets/` with xschem and ImageMagick |
 | `spice/` | `lna_core` (the four drawn leaves, with the estimated rail resistances and the buffer's isolated-well junction) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
 | `layout/` | one Magic script for each drawn leaf, and `lib.tcl` with the drawing helpers they share |
-| `benches/` | the ngspice benches that signoff runs (whole IP, and one for each drawn leaf), the crossing, gate-resistance and power-sweep scripts, and `benches/blocks/` with the block testbenches |
-| `src/anthem_reuse/` | the raw-file reader, the S-parameter and loop-gain posts, and the model (two-ports and noise, compression curves, the model bench and the power sweep) |
+| `benches/` | the ngspice benches that signoff runs (whole IP, the package model and its family in `package_board.inc`, and one for each drawn leaf), the crossing, gate-resistance, ground-sweep and power-sweep scripts, and `benches/blocks/` with the block testbenches |
+| `src/anthem_reuse/` | the raw-file reader, the S-parameter and loop-gain posts, the resistance estimates (the drawn geometry in `geometry.py`, the estimates bench in `estimates.py`), and the model (two-ports and noise, compression curves, the model bench and the power sweep) |
 | `scripts/` | the datasheet's plots, leaf images and results table |
 | `signoff/` | the configurations (the whole IP, and each drawn leaf), the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, the design review table, the crossing, gate-resistance and power-sweep records, and one note for each design failure met |
+| `doc/` | the datasheet, its plots and the leaf sheets, the design review table, the crossing, gate-resistance, ground-sweep and power-sweep records, and one note for each design failure met |
 
 ## CI time
 
-The whole of `.ci/run` took 1075 s on 8 cores in a clean clone of commit 4163d55 with an empty HOME (it took 715 s before the package bench and its two faults). The benches are one ngspice thread each. Most of the time goes to the whole IP's configuration: its rows took 286 s, and its five planted faults 698 s, because the model's fault reruns the model at every corner. Processor time was not measured for this run, so no figure for a 2-core machine is given.
+The whole of `.ci/run` took 1092 s on 8 cores in a clean clone of commit ab04dc5 with an empty HOME, and 46 minutes of processor time (user). The benches are one ngspice thread each. Most of the time goes to the whole IP's configuration: its 45 rows took 220 s and its six planted faults 797 s, because the model's fault reruns the model at every corner. A 2-core machine would need at least 23 minutes for the same work; no run on 2 cores was made.

@@ -4,7 +4,7 @@ anthem-reuse is the low-noise amplifier of an impulse-radio UWB ranging receiver
 
 A source follower (SF1) feeds OUT1 back to the NMOS gate through RF in parallel with CF. This shunt feedback sets the 50 ohm input together with the series gate inductor Lg, which tunes out the input capacitance. A second follower (SF2), its body tied to its source in an isolated p-well, drives the 50 ohm output. A beta multiplier with a start-up circuit makes every current, and its 3-bit static trim pin moves them all together.
 
-We sign the IP off with the four leaves on the signal path (lna_input, lna_feedback, lna_buffer, lna_replica) drawn in Magic and simulated from their extracted netlists, while the OTA and the bias cell stay schematics. Lg is not drawn. It is a 1.6 nH model with the loss of a Q of 8 at 4 GHz inside lna_top, and the integrator provides it (an on-chip spiral, or the package) between the RFIN pad and the core.
+We sign the IP off with the four leaves on the signal path (lna_input, lna_feedback, lna_buffer, lna_replica) drawn in Magic and simulated from their extracted netlists, while the OTA, the bias cell and the decoupling stay schematics. Lg is not drawn. It is a 1.6 nH model with the loss of a Q of 8 at 4 GHz inside lna_top, and the integrator provides it (an on-chip spiral, or the package) between the RFIN pad and the core.
 
 ## Block diagram
 
@@ -50,67 +50,95 @@ The IP is stable on this package model, which is its integration condition:
 | Ground pins | three on VSS, one on VSSB, each 0.5 nH and 50 mohm to the board's ground |
 | Supply pins | one on VDD, one on VDDB, each 1 nH and 50 mohm to the board's 1.8 V supply |
 | Ports | source, load and their 100 pF coupling capacitors on the board's ground |
-| Pads | RFIN's on VSS, RFOUT's on a VSSB shield (on VSS the IP stays stable too) |
-| On chip (lna_decap) | 19.8 pF from VDD to VSS and 10.8 pF from VDDB to VSSB, each through 1 ohm, 100 ohm and two anti-parallel diodes from VSS to VSSB |
+| Pads | RFIN's on VSS, RFOUT's on VSSB |
+| VSSB to the substrate | at most about 20 fF more than the decoupling's own 82 fF, so VSSB's pad, shields and routes stay off the core's substrate |
+| On chip (lna_decap) | VDD to VSS: 3.6 pF plain and 21.6 pF through 8.4 ohm. VDDB to VSSB: 1.8 pF plain and 14.4 pF through 12.6 ohm. VSS to VSSB: 101 ohm and two anti-parallel diodes |
 | Board | both supplies from one rail, board decoupling at each supply pin, every ground pin returned, a rail clamp for each pair in the pad ring |
 
-K and mu on this model are held above 1 from 0.1 to 20 GHz at every corner by the project's rows package_k, package_mu, package_k_20g and package_mu_20g. The least figures in `signoff sim` runs of commit 0f8bc8d are K 1.66 and mu 1.46 to 10 GHz, and K 1.14 and mu 1.21 to 20 GHz. [ground-sweep.md](ground-sweep.md) records how much common ground inductance the IP tolerates: only 20 pH (ff_cold) to 66 pH (ff_hot), so the board's ground under the IP must be solid, and the margin is an open item.
+Plain decoupling rings against the pins near 1 GHz, where the IP has more gain than in its band (S21 at 1.2 and 2.4 GHz is 17.0 and 16.7 dB at tt against 13.3 dB least in the band), so each rail's decoupling is mostly series units of a 101 ohm res_high_po and a MIM, which damp it near the rail's characteristic impedance. Every MIM's bottom plate sits on a ground.
+
+The board around a package varies, so four benches hold K and mu above 1 from 0.1 to 20 GHz at every corner as the project's own rows: the nominal model, 150 pH more ground common to every ground pin, both supply pins on one board trace of 1 nH and 0.1 ohm, and 150 pH and 0.3 ohm more at every pin with the resistance estimates in. The least figures in the CI run of commit ab04dc5:
+
+| Bench | K least | mu least | S21 least (dB) | NF greatest (dB) |
+|---|---|---|---|---|
+| Nominal | 1.14 (ss_hot) | 1.21 (ss_hot) | 11.19 (ff_hot) | 4.62 (ff_hot) |
+| 150 pH more ground | 1.05 (ss_hot) | 1.07 (ff_cold) | 10.92 (ff_hot) | 4.68 (ff_hot) |
+| Shared supply trace | 1.11 (ss_cold) | 1.21 (ss_cold) | 11.28 (ff_hot) | 4.62 (ff_hot) |
+| Routes and estimates | 1.10 (ff_cold) | 1.07 (tt) | 10.57 (ff_hot) | 5.08 (ff_hot) |
+
+The least K and mu lie near 20 GHz, where both ports are nearly lossless, and near 10 GHz in the routes case. [ground-sweep.md](ground-sweep.md) records that 194 pH (ff_cold) to 1101 pH (ff_hot) of common ground inductance keeps K and mu above 1, and a sweep of the routes case to 40 GHz with the routes between leaves estimated, where K and mu come to 0.98 to 1.01. The noise figures on the package are records; the specification's noise row is taken on the ideal ground.
 
 ## Summary
 
 | Parameter | Specification | Worst over the corners | From |
 |---|---|---|---|
-| S21, 3.1 to 4.9 GHz | at least 8 dB | 10.53 dB (ss_cold) | extracted |
-| S11 | at most -6 dB | -7.61 dB (ss_cold) | extracted |
-| Noise figure | at most 5 dB | 4.74 dB (ff_hot) | extracted |
-| Rollett K and mu, 0.1 to 10 GHz | above 1 | 7.15 and 1.44 (ss_cold) | extracted |
-| Group-delay variation | within 50 ps | 4.54 ps (ss_cold) | extracted |
-| Supply power at tt | at most 30 mW | 26.56 mW | extracted leaves, 14.8 mA |
-| Input 1 dB compression at 4 GHz | at least -22 dBm | -20.0 dBm (ss_cold) | model |
-| Model S21 against the transistors at 4 GHz | within 1 dB | 0.07 dB (tt) | model against extracted |
+| S21, 3.1 to 4.9 GHz | at least 8 dB | 11.27 dB (ff_hot) | extracted |
+| S11 | at most -6 dB | -8.95 dB (ss_cold) | extracted |
+| Noise figure | at most 5 dB | 4.45 dB (ff_hot) | extracted |
+| Rollett K and mu, 0.1 to 10 GHz | above 1 | 6.87 and 1.48 (ss_cold) | extracted |
+| Group-delay variation | within 50 ps | 3.39 ps (ss_cold) | extracted |
+| Supply power at tt | at most 30 mW | 28.40 mW | extracted leaves |
+| Input 1 dB compression at 4 GHz | at least -22 dBm | -21.18 dBm (ss_hot) | model |
+| Model S21 against the transistors at 4 GHz | within 1 dB | below 0.001 dB | model against extracted |
+| S21, S11 and noise figure with the resistance estimates | as above | 10.90 dB, -8.02 dB, 4.84 dB | extracted with estimates |
 
 "Extracted" means the four drawn leaves from their extracted netlists (capacitance only) with the OTA and the bias as schematics. signoff's own tables call such a mix "on the schematic", since two blocks are not drawn.
 
 ## Results at every corner
 
-Every row of the whole IP, at every corner, as the run below printed it, under the row names of the configuration. In the last column, "transistors" means the whole IP with the drawn leaves extracted, and "model" the Python model. Rows with two figures at one corner are mismatch statistics over 30 samples, the mean less and plus 3 sigma. The stretch rows (noise figure at most 4 dB and S11 at most -10 dB, both at tt) read 3.79 dB and -10.91 dB and are met.
+Every row of the whole IP, at every corner, as the run below printed it, under the row names of the configuration. In the last column, "transistors" means the whole IP with the drawn leaves extracted, and "model" the Python model. Rows with two figures at one corner are mismatch statistics over 30 samples, the mean less and plus 3 sigma. Rows est_ are the estimates bench, with the resistance that the models and extraction leave out lumped into each device on a checked operating point ([gate-resistance.md](gate-resistance.md)). The stretch rows (noise figure at most 4 dB and S11 at most -10 dB, both at tt) read 3.54 dB and -13.07 dB and are met.
 
 <!-- results: generated by scripts/results.py -->
 
-From the run `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS), made by the .ci/run of commit 4dcdb67 in a clean clone, 2026-12-24.
+From the run `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS), made by the .ci/run of commit ab04dc5 in a clean clone with an empty HOME, 2026-12-24.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| s21 | at least 8 | dB | 12.6 | 10.5 | 11.2 | 13.7 | 10.7 | transistors |
-| s11 | at most -6 | dB | -10.9 | -7.61 | -8.45 | -16.8 | -8.17 | transistors |
-| nf | at most 5 | dB | 3.79 | 3.56 | 4.57 | 3.03 | 4.74 | transistors |
-| rollett_k | at least 1 |  | 8.19 | 7.15 | 7.65 | 9.18 | 9.74 | transistors |
-| mu | at least 1 |  | 1.54 | 1.44 | 1.44 | 1.65 | 1.55 | transistors |
-| group_delay | at most 50 | ps | 1.57 | 4.54 | 3.87 | 1.89 | 2.95 | transistors |
-| power | at most 30 | mW | 26.6 |  |  |  |  | transistors |
-| ip1db | at least -22 | dBm | -17.2 | -20 | -17.7 | -16.9 | -16.9 | model |
-| model_s21 | at most 1 | dB | 0.0706 | 0.066 | 0.0653 | 0.0545 | 0.0588 | model against transistors |
-| function_tt | at least 8 | dB | 14.2 |  |  |  |  | transistors |
-| function | at least 8 | dB | 14.2 | 12.8 | 13.3 | 14.6 | 12.6 | transistors |
-| startup | at most 10 | us | 2.42 | 3.3 | 3.54 | 1.68 | 3.6 | transistors |
-| replica_loop_pm | at least 45 | deg | 67.4 | 66.2 | 65.5 | 71.5 | 76 | transistors |
-| rf_loop_pm | at least 45 | deg | 84.3 | 77.5 | 77.1 | 93.3 | 92.8 | transistors |
-| bias_spread | at most 0.05 |  | 0.032 |  |  |  |  | transistors |
-| replica_offset | -50 to 50 | mV | -3.93 / 7.79 |  |  |  |  | transistors |
-| stack_offset | -150 to 150 | mV | -88.7 / 96.4 |  |  |  |  | transistors |
-| trim_step | at least 2 | % | 6.23 | 6.22 | 6.22 | 6.24 | 6.23 | transistors |
-| startup_bias | at least 50 | uA | 221 | 134 | 213 | 214 | 194 | transistors |
-| replica_loop_live | at least 20 | dB | 56.2 | 58.8 | 57.7 | 53.5 | 52.8 | transistors |
-| replica_loop_state | at most 5 | % | 0.0898 | 0.0643 | 0.079 | 0.0391 | 0.128 | transistors |
-| rf_loop_live | at least 3 | dB | 12.9 | 14.5 | 14.6 | 10.8 | 11.1 | transistors |
-| rf_loop_state | at most 5 | % | 0.09 | 0.065 | 0.079 | 0.039 | 0.128 | transistors |
-| model_offset_tt | -90 to 100 | mV | -88.7 / 96.4 |  |  |  |  | transistors |
-| model_offset_ss_cold | -115 to 130 | mV |  | -111 / 127 |  |  |  | transistors |
-| model_offset_ss_hot | -115 to 125 | mV |  |  | -113 / 121 |  |  | transistors |
-| model_offset_ff_cold | -65 to 75 | mV |  |  |  | -63 / 70 |  | transistors |
-| model_offset_ff_hot | -65 to 75 | mV |  |  |  |  | -64 / 74.7 | transistors |
-| model_compression | -0.3 to 0.3 | dB | -0.0167 | 0.0648 | 0.017 | -0.0147 | 0.0314 | model against transistors |
-| transistor_compression | at least -1 | dB | -0.229 | -0.612 | -0.317 | -0.18 | -0.255 | transistors |
+| s21 | at least 8 | dB | 13.3 | 11.8 | 12 | 14 | 11.3 | transistors |
+| s11 | at most -6 | dB | -13.1 | -8.95 | -9.86 | -20 | -9.17 | transistors |
+| nf | at most 5 | dB | 3.54 | 3.22 | 4.24 | 2.87 | 4.45 | transistors |
+| rollett_k | at least 1 |  | 8.14 | 6.87 | 7.73 | 9.3 | 9.98 | transistors |
+| mu | at least 1 |  | 1.58 | 1.48 | 1.48 | 1.68 | 1.6 | transistors |
+| group_delay | at most 50 | ps | 0.93 | 3.39 | 3.32 | 1.97 | 2.38 | transistors |
+| power | at most 30 | mW | 28.4 |  |  |  |  | transistors |
+| ip1db | at least -22 | dBm | -18.9 | -20.3 | -21.2 | -16.8 | -18.8 | model |
+| model_s21 | at most 1 | dB | 4.7e-06 | 2.38e-05 | 3.4e-05 | 2.91e-05 | 1.93e-05 | model against transistors |
+| function_tt | at least 8 | dB | 14.8 |  |  |  |  | transistors |
+| function | at least 8 | dB | 14.8 | 13.7 | 14 | 14.8 | 13 | transistors |
+| startup | at most 10 | us | 2.55 | 5.37 | 3.78 | 1.71 | 3.67 | transistors |
+| replica_loop_pm | at least 45 | deg | 67.3 | 65.7 | 65.7 | 71.6 | 76 | transistors |
+| rf_loop_pm | at least 45 | deg | 79.6 | 71 | 72.4 | 90.6 | 89.6 | transistors |
+| bias_spread | at most 0.05 |  | 0.0392 |  |  |  |  | transistors |
+| replica_offset | -50 to 50 | mV | -8.48 / 7.86 |  |  |  |  | transistors |
+| stack_offset | -150 to 150 | mV | -95.7 / 91.4 |  |  |  |  | transistors |
+| trim_step | at least 2 | % | 5.54 | 5.53 | 5.53 | 5.55 | 5.53 | transistors |
+| startup_bias | at least 50 | uA | 249 | 150 | 240 | 240 | 218 | transistors |
+| replica_loop_live | at least 20 | dB | 56.1 | 58.8 | 57.3 | 53.4 | 52.7 | transistors |
+| replica_loop_state | at most 5 | % | 0.0947 | 0.0567 | 0.0262 | 0.0395 | 0.124 | transistors |
+| rf_loop_live | at least 3 | dB | 14 | 16.2 | 15.8 | 11.5 | 11.8 | transistors |
+| rf_loop_state | at most 5 | % | 0.0947 | 0.0568 | 0.0257 | 0.0395 | 0.124 | transistors |
+| package_k | at least 1 |  | 1.92 | 1.87 | 1.81 | 1.78 | 2.08 | transistors |
+| package_mu | at least 1 |  | 1.61 | 1.52 | 1.37 | 1.57 | 1.68 | transistors |
+| package_k_20g | at least 1 |  | 1.18 | 1.14 | 1.14 | 1.21 | 1.16 | transistors |
+| package_mu_20g | at least 1 |  | 1.27 | 1.22 | 1.21 | 1.33 | 1.27 | transistors |
+| package_ground_k | at least 1 |  | 1.08 | 1.05 | 1.05 | 1.09 | 1.06 | transistors |
+| package_ground_mu | at least 1 |  | 1.1 | 1.18 | 1.13 | 1.07 | 1.21 | transistors |
+| package_supply_k | at least 1 |  | 1.14 | 1.11 | 1.11 | 1.17 | 1.13 | transistors |
+| package_supply_mu | at least 1 |  | 1.27 | 1.21 | 1.21 | 1.32 | 1.26 | transistors |
+| package_routes_k | at least 1 |  | 1.11 | 1.13 | 1.13 | 1.1 | 1.15 | transistors |
+| package_routes_mu | at least 1 |  | 1.07 | 1.26 | 1.16 | 1.07 | 1.32 | transistors |
+| stack_offset_corners | -150 to 150 | mV |  | -124 / 125 | -123 / 116 | -63.9 / 61 | -67 / 68.2 | transistors |
+| model_compression | -0.3 to 0.3 | dB | 0.0198 | 0.166 | -0.0395 | -0.00755 | 0.0227 | model against transistors |
+| transistor_compression | at least -1 | dB | -0.329 | -0.706 | -0.768 | -0.163 | -0.39 | transistors |
+| est_s21 | at least 8 | dB | 13.2 | 11.5 | 11.7 | 14 | 10.9 | transistors |
+| est_s11 | at most -6 | dB | -11.9 | -8.02 | -8.74 | -19.3 | -8.46 | transistors |
+| est_nf | at most 5 | dB | 3.78 | 3.53 | 4.61 | 3.04 | 4.84 | transistors |
+| est_rollett_k | at least 1 |  | 7.93 | 6.49 | 7.54 | 9.19 | 9.9 | transistors |
+| est_mu | at least 1 |  | 1.61 | 1.51 | 1.52 | 1.72 | 1.64 | transistors |
+| est_supply | -1 to 1 | % | -0.188 | -0.245 | -0.275 | -0.0589 | -0.265 | transistors |
+| est_out1 | -10 to 10 | mV | -0.483 | -0.248 | -0.152 | -0.474 | -0.392 | transistors |
+| est_rfout | -10 to 10 | mV | -2.34 | -2.35 | -3.7 | -1.92 | -3.37 | transistors |
+| est_rfout_balance | -1 to 1 | % | -0.191 | -0.0225 | -0.0145 | 0.0735 | -0.0165 | transistors |
 
 <!-- end of results -->
 
@@ -124,7 +152,7 @@ All curves come from the same run as the table. The footer of each plot names it
 
 ![S22 against frequency at every corner](plots/s22.png)
 
-S22 has no row in the specification. It is at its worst at ff_cold, near -6.7 dB at the band edge.
+S22 has no row in the specification. It is at its worst at ff_cold, -6.5 dB at the band edge.
 
 ![Noise figure over the band at every corner](plots/noise_figure.png)
 
@@ -140,9 +168,9 @@ In the compression plots, "transistors" is the whole IP's own output in the stai
 
 The model cuts the IP into three blocks at IN and at OUT1: the input network (the port's coupling capacitor and pad, Lg and its loss), the input stage with its feedback, and the buffer into the output pad. Each block is simulated on its own at the corner, with the IP's own bias cells, and its Z-parameters come from two AC runs with a port driven in turn. The model cascades the chain matrices and refers the noise of each block to its input as a correlation matrix, which it solves from the block's noise at five source impedances. The cascade of the noise matrices is the exact form of Friis's formula, with each block's noise taken at the impedance that the block before it really presents.
 
-Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1, loaded by the buffer) comes from a transient of the whole IP with a tone stepped through eight levels from -40 to -6 dBm, and the buffer's from the buffer alone, driven at OUT1 through the stack's own output impedance. OUT1 is shifted to both ends of the corner's offset window by a DC current injected into it, and the lower of the two 1 dB points is the figure. The window is the range of that corner's row (the project's rows model_offset_tt to model_offset_ff_hot), and each row holds the mean less and plus 3 sigma of the corner's mismatch run (30 samples) inside it.
+Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1, loaded by the buffer) comes from a transient of the whole IP with a tone stepped through eight levels from -40 to -6 dBm, and the buffer's from the buffer alone, driven at OUT1 through the stack's own output impedance. OUT1 is shifted to -150 and +150 mV, the limits of the stack_offset row, by a DC current injected into it, and the lower of the two 1 dB points is the figure. The mismatch run holds the mean less and plus 3 sigma of OUT1 inside those limits at tt (stack_offset) and at the other four corners (the project's row stack_offset_corners), 30 samples each.
 
-The model is held to the transistors on three rows. Its S21 at 4 GHz is within 0.07 dB of the whole IP's at every corner. Its compression at -22 dBm (the gain there less the gain at -40 dBm) is within 0.07 dB of a short transient of the whole IP with the same OUT1 shift, and the transistors themselves lose at most 0.61 dB there (ss_cold). Its noise figure over the band agrees with the whole IP's .noise run within 0.004 dB at every corner, which no row holds.
+The model is held to the transistors on three rows. Its S21 at 4 GHz is within 0.001 dB of the whole IP's at every corner. Its compression at -22 dBm (the gain there less the gain at -40 dBm) is within 0.17 dB of a short transient of the whole IP with the same OUT1 shift (ss_cold), and the transistors themselves lose at most 0.77 dB there (ss_hot). Its noise figure over the band agrees with the whole IP's .noise run, which no row holds.
 
 The full power sweep of the transistors is a make target, outside CI. `make power-sweep` records it in [power-sweep.md](power-sweep.md).
 
@@ -165,15 +193,32 @@ Each leaf is clean in the kit's DRC (KLayout and Magic) and matches its schemati
 
 ![lna_replica](plots/lna_replica.png)
 
+## Schematics
+
+Each leaf is drawn by hand in xschem with its wires, and `make sheets` writes these pictures from the sheets.
+
+![lna_input](sheets/lna_input.png)
+
+![lna_feedback](sheets/lna_feedback.png)
+
+![lna_buffer](sheets/lna_buffer.png)
+
+![lna_replica](sheets/lna_replica.png)
+
+![lna_ota](sheets/lna_ota.png)
+
+![lna_bias](sheets/lna_bias.png)
+
+![lna_decap](sheets/lna_decap.png)
+
 ## Touchstone files
 
 `make touchstone` runs the sparam bench at every corner and writes the whole IP's S-parameters, drawn leaves extracted, to `build/touchstone/lna_<corner>.s2p` (50 ohm, 0.1 to 10 GHz, ports outside the off-chip coupling capacitors).
 
 ## What the figures leave out
 
-- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes. With every gate, contact and local-metal estimate added, the noise figure at ff_hot rises from 4.63 to 5.54 dB and the least S21 at ss_cold falls from 10.79 to 7.11 dB, below the specification's 8 dB, in a separate run recorded in [gate-resistance.md](gate-resistance.md). Both stand in the open items.
-- The summary and results tables below the integration section come from the CI run of commit 4dcdb67, before the stack's current rose by an eighth and the buffer took its own rails.
-- The OTA, the bias cell and the routes between leaves are not drawn. The routes carry estimated capacitances in lna_core and lna_top.
+- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes, and the resistance that the models leave out is added only in the estimates bench and the routes case, where the noise figure at ff_hot is 4.84 dB against the 4.45 dB of the extracted leaves. The aim of 4.7 dB there is missed and stands in the open items.
+- The OTA, the bias cell, the decoupling and the routes between leaves are not drawn. The routes and the decoupling's plates carry estimated capacitances in lna_core and lna_top.
 - Antenna and density rules are not run.
-- The crossings of the ranges that the five corners leave out were run once outside CI, and none missed a row ([crossings.md](crossings.md)).
+- The crossings of the ranges that the five corners leave out were run once outside CI on an earlier version of the design, and none missed a row then ([crossings.md](crossings.md)). They have not been run on this version.
 - The second, lower gain setting for short-range ranging is not built.
