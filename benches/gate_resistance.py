@@ -4,7 +4,6 @@ Generated output: doc/gate-resistance.md, rewritten by each run of `make gate-re
 """
 
 import collections
-import csv
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from anthem_reuse import estimates, geometry
 from anthem_reuse.rawfile import read_raw
-from record import corners, revision, write
+from record import corners, revision, sim_values, write
 
 CONFIG = Path("signoff/lna.toml")
 WORK = Path("build/gate_resistance")
@@ -36,15 +35,7 @@ def run_folder(config, bench, corner):
 def sim(config, bench, corner):
     """The figures of every row that a run judged at this corner, and the run's own message when a
     run gave none. signoff sim exits 1 when a row is missed or a run refused, 2 when it can't run."""
-    values = Path(f"build/signoff/{Path(config).stem}.sim.{bench}/spec/values.csv")
-    values.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
-                            capture_output=True, text=True)
-    if result.returncode not in (0, 1) or not values.exists():
-        sys.exit(f"signoff sim {config} {bench} at {corner} failed:\n{result.stdout}\n{result.stderr}")
-    with values.open() as handle:
-        found = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)
-                 if row["where"] == corner and row["value"]}
+    found = {row["row"]: float(row["value"]) for row in sim_values(config, bench, corner) if row["value"]}
     log = run_folder(config, bench, corner) / "command.log"
     refusal = None
     if log.exists():

@@ -28,8 +28,8 @@ def revision():
     return name + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
-def sim_figures(config, bench, corner):
-    """The figures of every row that the run judged at this corner, by row name."""
+def sim_values(config, bench, corner):
+    """The rows of values.csv that one `signoff sim` run wrote for this corner."""
     values = Path(f"build/signoff/{Path(config).stem}.sim.{bench}/spec/values.csv")
     values.unlink(missing_ok=True)
     # signoff sim exits 1 when a row is missed, which the record shows, and 2 when it can't run
@@ -38,7 +38,12 @@ def sim_figures(config, bench, corner):
     if result.returncode not in (0, 1) or not values.exists():
         sys.exit(f"signoff sim {config} {bench} at {corner} failed:\n{result.stdout}\n{result.stderr}")
     with values.open() as handle:
-        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == corner}
+        return [row for row in csv.DictReader(handle) if row["where"] == corner]
+
+
+def sim_figures(config, bench, corner):
+    """The figures of every row that the run judged at this corner, by row name."""
+    return {row["row"]: float(row["value"]) for row in sim_values(config, bench, corner)}
 
 
 def write(path, lines):
