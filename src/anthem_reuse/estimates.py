@@ -11,7 +11,7 @@ from . import geometry, sparam
 from .geometry import Collect, Copy, Cuts, Parallel, Wire
 from .model import run_ngspice
 from .rawfile import read_raw
-from .report import PostError, print_figures, run_post
+from .report import PostError, print_figures, run_post, signoff_environment
 
 # sheet (ohm/sq) and contact (ohm a cut) figures read from the kit's rescap file of the corner
 KIT_FIGURES = {
@@ -671,16 +671,10 @@ class Setting:
 
     @classmethod
     def from_environment(cls):
-        keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-        missing = [key for key in keys if not os.environ.get(key)]
-        if missing:
-            raise EstimateError("not run by signoff: " + ", ".join(missing) + " not set")
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise EstimateError(f"corner supply {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"], vdd)
+        found = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD"), EstimateError)
+        return cls(Path(found["SIGNOFF_DIR"]), Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_NETLIST"]),
+                   found["SIGNOFF_CORNER"], found["SIGNOFF_VDD"])
 
 
 def rescap_for(setting):

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import compression, twoport
 from .rawfile import read_raw
-from .report import PostError, run_post
+from .report import PostError, run_post, signoff_environment
 from .sparam import Z0, noise_figure_db, same_grid
 
 CONFIG = "signoff/lna.toml"
@@ -134,16 +134,10 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-                   if not os.environ.get(key)]
-        if missing:
-            raise ModelError("not run by signoff: " + ", ".join(missing) + " not set")
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise ModelError(f"corner supply {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        return cls(os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]))
+        found = signoff_environment(("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
+                                    ModelError)
+        return cls(found["SIGNOFF_CORNER"], found["SIGNOFF_VDD"], Path(found["SIGNOFF_HEADER"]),
+                   Path(found["SIGNOFF_NETLIST"]))
 
 
 def deck_head(title, corner, root):

@@ -1,11 +1,27 @@
-"""Figure printing and error exits shared by the bench posts."""
+"""Figure printing, error exits and signoff's environment, shared by the bench posts."""
 
 import math
+import os
 import sys
 
 
 class PostError(Exception):
     """A post could not produce its figures."""
+
+
+def signoff_environment(keys, error=PostError):
+    """The values of signoff's environment variables keys, with SIGNOFF_VDD as a number; error
+    is raised when one is unset or the supply is not a number."""
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise error("not run by signoff: " + ", ".join(missing) + " not set")
+    found = {key: os.environ[key] for key in keys}
+    if "SIGNOFF_VDD" in found:
+        try:
+            found["SIGNOFF_VDD"] = float(found["SIGNOFF_VDD"])
+        except ValueError:
+            raise error(f"corner supply {found['SIGNOFF_VDD']!r} is not a number") from None
+    return found
 
 
 def format_value(value):
