@@ -19,7 +19,7 @@ Rsrc SRC OUT1 200
 Vgn GN 0 0.85
 
 Vdrain VDD VDDFB 0
-Xfb OUT1 GN VBSF VNSINK VDDFB 0 lna_feedback
+Xfb OUT1 GN VBSF VNSINK VDDFB 0 0 lna_feedback
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .csparam ton={ton} tone={tone} emf={emf}
 
 Vdd VDD 0 pwl(0 0 1u {vdd})
-Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 lna_top
+Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top
 
 * 0.02 V of EMF behind 50 ohm is -30 dBm available
 Vs1 s1 0 dc 0 sin(0 {emf} {tone} {ton})

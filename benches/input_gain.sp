@@ -19,7 +19,7 @@ Xdut IN GN GP OUT1 IBN VBN VBP VCAS VDDS 0 lna_input
 
 * the followers from their schematics, as lna_core joins them: SF1 back into GN, SF2 into 50 ohm
 * through the pad, with SF2's well junction and the estimated routes between the leaves
-Xfeedback OUT1 GN VBSF VNSINK VDD 0 lna_feedback
+Xfeedback OUT1 GN VBSF VNSINK VDD 0 0 lna_feedback
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 0 lna_buffer
 Xpwell RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=131.8 perim=47.36
 Cwire_gn GN 0 10f

@@ -6,7 +6,7 @@
 
 * a power-up transient, not an operating point, which could settle the bias at zero current
 Vdd VDD 0 pwl(0 0 1u {vdd})
-Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 lna_top
+Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top
 
 R1 p1 0 50
 Cac1 p1 RFIN 100p

@@ -5,7 +5,7 @@
 
 Vdd VDD 0 {vdd}
 * TRIM = 100, code 4
-Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 lna_top
+Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top
 
 * the sparam bench's ports, port 1 driven
 Vs1 s1 0 dc 0 ac 1

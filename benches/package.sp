@@ -1,7 +1,7 @@
 * anthem-reuse S-parameters, stability and noise figure on the package model
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lna_top.sp
-.param vdd=1.8
+.param vdd=1.8 lowgain=0
 .param lground=0.5n lsupply=1n rpin=50m lroute=0 rroute=0
 
 * the pins land on the board's ground and its ideal supply

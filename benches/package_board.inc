@@ -2,8 +2,10 @@
 * supply pin on board_vdd, which each bench ties to the ideal supply and the ports' ground.
 * lroute and rroute are the chip-side routes from each pin to its leaf.
 
-* TRIM = 100 (code 4) is strapped to the core's rails
-Xdut RFIN RFOUT VDD VSS VDD VSS VSS VDDB VSSB lna_top
+* TRIM = 100 (code 4) is strapped to the core's rails, and LOWGAIN to VSS or to VDD by the
+* deck's lowgain (0 for the high setting, 1 for the low)
+Xdut RFIN RFOUT VDD VSS VDD VSS VSS VDDB VSSB LOWGAIN lna_top
+Vlowgain LOWGAIN VSS {lowgain*vdd}
 
 * three ground pins on the core's ground, one on the buffer's. ngspice folds case, so the pins'
 * own nodes must not be the rails' names in lower case.

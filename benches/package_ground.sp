@@ -1,7 +1,7 @@
 * anthem-reuse on the package model with 150 pH more ground, common to every ground pin
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lna_top.sp
-.param vdd=1.8
+.param vdd=1.8 lowgain=0
 .param lground=0.5n lsupply=1n rpin=50m lroute=0 rroute=0
 
 * the ground pins meet on the board and reach the ports' ground through one more inductance

@@ -10,7 +10,7 @@ Vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 * lna_top written out with the probe between the OTA output and VBP (TRIM at code 4)
 Lg RFIN LG 1.6n
 Rlg LG IN 5.027
-Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD 0 VDD 0 lna_core
+Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD 0 VDD 0 0 lna_core
 Xota VREP VBP_OTA VTAIL VDD 0 lna_ota
 Vtian VBP_OTA VBP dc 0 ac {tian_v}
 Itian 0 VBP dc 0 ac {tian_i}

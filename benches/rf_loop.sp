@@ -11,7 +11,7 @@ Vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 Lg RFIN LG 1.6n
 Rlg LG IN 5.027
 Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
-Xfeedback OUT1 GN_FEEDBACK VBSF VNSINK VDD 0 lna_feedback
+Xfeedback OUT1 GN_FEEDBACK VBSF VNSINK VDD 0 0 lna_feedback
 Vtian GN_FEEDBACK GN dc 0 ac {tian_v}
 Itian 0 GN dc 0 ac {tian_i}
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDD 0 0 lna_buffer

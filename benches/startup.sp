@@ -6,7 +6,7 @@
 
 * a real ramp: 0 to vdd in 1 us, so VDD passes 90 % at 0.9 us
 Vdd VDD 0 pwl(0 0 1u {vdd})
-Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 lna_top
+Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top
 
 R1 p1 0 50
 Cac1 p1 RFIN 100p

@@ -4,7 +4,7 @@
 .param vdd=1.8
 
 Vdd VDD 0 pwl(0 0 1u {vdd})
-Xdut RFIN RFOUT VDD 0 TRIM2 TRIM1 TRIM0 VDD 0 lna_top
+Xdut RFIN RFOUT VDD 0 TRIM2 TRIM1 TRIM0 VDD 0 0 lna_top
 
 * code 0 through power-up to 6 us, then one code up every 3 us
 Vtrim0 TRIM0 0 pulse(0 {vdd} 6u 10n 10n 2.99u 6u)

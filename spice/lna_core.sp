@@ -4,9 +4,9 @@
 .include ../build/lna_buffer.spice
 .include ../build/lna_replica.spice
 
-.subckt lna_core IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS VDDB VSSB
+.subckt lna_core IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS VDDB VSSB LOWGAIN
 Xinput IN GN GP OUT1 IBN VBN VBP VCAS VDDS VSSS lna_input
-Xfeedback OUT1 GN VBSF VNSINK VDD VSS lna_feedback
+Xfeedback OUT1 GN VBSF VNSINK VDD VSS LOWGAIN lna_feedback
 Xbuffer OUT1 RFOUT VBBUF VNSINK VDDB VSSB VSS lna_buffer
 Xreplica VREP VBN VCAS VBP VDDR VSSR lna_replica
 

@@ -4,12 +4,12 @@
 .include ../build/lna_bias.spice
 .include ../build/lna_decap.spice
 
-.subckt lna_top RFIN RFOUT VDD VSS TRIM2 TRIM1 TRIM0 VDDB VSSB
+.subckt lna_top RFIN RFOUT VDD VSS TRIM2 TRIM1 TRIM0 VDDB VSSB LOWGAIN
 * Lg sits outside the drawn core and stays a model: 1.6 nH with its loss for Q 8 at 4 GHz
 Lg RFIN LG 1.6n
 Rlg LG IN 5.027
 
-Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS VDDB VSSB lna_core
+Xcore IN RFOUT VREP VBP IBN VCAS VBSF VBBUF VNSINK VDD VSS VDDB VSSB LOWGAIN lna_core
 Xota VREP VBP VTAIL VDD VSS lna_ota
 Xbias TRIM2 TRIM1 TRIM0 IBN VCAS VBSF VBBUF VNSINK VTAIL VDD VSS lna_bias
 

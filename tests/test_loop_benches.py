@@ -6,9 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# lna_top as the benches instantiate it, TRIM at code 4 and the buffer's rails on the core's
-TOP_PORTS = {"VSS": "0", "TRIM2": "VDD", "TRIM1": "0", "TRIM0": "0", "VDDB": "VDD", "VSSB": "0"}
-CORE_PORTS = {"VSS": "0", "VDDB": "VDD", "VSSB": "0"}
+# lna_top as the benches instantiate it, TRIM at code 4, the buffer's rails on the core's and the
+# high gain setting
+TOP_PORTS = {"VSS": "0", "TRIM2": "VDD", "TRIM1": "0", "TRIM0": "0", "VDDB": "VDD", "VSSB": "0", "LOWGAIN": "0"}
+CORE_PORTS = {"VSS": "0", "VDDB": "VDD", "VSSB": "0", "LOWGAIN": "0"}
 
 
 def element_lines(text):

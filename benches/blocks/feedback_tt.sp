@@ -17,7 +17,7 @@ Vsrc src 0 dc 0.9 ac 1
 Rsrc src out1 1.5k
 
 Vdrain vdd vddfb 0
-Xfb out1 gn vbsf vnsink vddfb 0 lna_feedback
+Xfb out1 gn vbsf vnsink vddfb 0 0 lna_feedback
 
 * M1's gate and its 20 kohm bias resistor to VBN
 Cgn gn 0 0.35p
