@@ -318,7 +318,7 @@ def test_cli_prints_figures_and_writes_touchstone(sparam_run, tmp_path, cli, fig
     assert result.returncode == 0, result.stderr
     printed = figures_of(result.stdout)
 
-    assert list(printed) == ["s21_min_db", "s21_4g_db", "s21_1g2_db", "s21_2g4_db", "s21_flatness_db",
+    assert list(printed) == ["s21_min_db", "s21_max_db", "s21_4g_db", "s21_1g2_db", "s21_2g4_db", "s21_flatness_db",
                              "s11_max_db", "s22_max_db", "nf_max_db", "k_min", "mu_min", "mu_prime_min",
                              "gd_dev_ps"]
     expected = sparam.figures(*load(tmp_path))
@@ -329,6 +329,27 @@ def test_cli_prints_figures_and_writes_touchstone(sparam_run, tmp_path, cli, fig
     assert np.allclose(written.f, sparam.read_network(tmp_path).f)
     assert np.allclose(written.s, sparam.read_network(tmp_path).s, rtol=1e-9, atol=1e-12)
     assert np.allclose(written.z0, 50)
+
+
+def test_step_to_the_high_setting(sparam_run, tmp_path, cli, figures_of):
+    for name in ("sp_port1.raw", "sp_port2.raw", "sp_noise.raw"):
+        shutil.copy(sparam_run("dut_pad_6db.cir") / name, tmp_path)
+    shutil.copy(sparam_run("dut_series_50.cir") / "sp_port1.raw", tmp_path / "sp_high_port1.raw")
+    result = cli("anthem_reuse.sparam", "--step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures_of(result.stdout)
+    # a 50 ohm series resistor between 50 ohm ports passes 2/3, the pad loses 6 dB
+    assert printed["s21_high_4g_db"] == pytest.approx(20 * np.log10(2 / 3), abs=1e-6)
+    assert printed["step_4g_db"] == pytest.approx(6 + 20 * np.log10(2 / 3), abs=1e-6)
+
+
+def test_step_without_the_high_setting_fails(sparam_run, tmp_path, cli):
+    for name in ("sp_port1.raw", "sp_port2.raw", "sp_noise.raw"):
+        shutil.copy(sparam_run("dut_pad_6db.cir") / name, tmp_path)
+    result = cli("anthem_reuse.sparam", "--step", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sp_high_port1.raw" in result.stderr
 
 
 def bench_sweep():

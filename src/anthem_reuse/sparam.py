@@ -29,6 +29,8 @@ CENTRE = 4e9
 
 PORT_FILES = ("sp_port1.raw", "sp_port2.raw")
 NOISE_FILE = "sp_noise.raw"
+# the other gain setting, driven from port 1 only, for the step between the settings
+OTHER_SETTING_FILE = "sp_high_port1.raw"
 TOUCHSTONE = "sparam.s2p"
 
 
@@ -153,6 +155,7 @@ def figures(network, noise_frequency, nf_db):
 
     found = {
         "s21_min_db": float(np.min(s21_band)),
+        "s21_max_db": float(np.max(s21_band)),
         "s21_4g_db": value_at(frequency, s21_db, CENTRE, "S21 at 4 GHz"),
         # records below the band, where the rails ring against the package's pins
         "s21_1g2_db": value_at(frequency, s21_db, 1.2e9, "S21 at 1.2 GHz"),
@@ -178,12 +181,22 @@ def write_touchstone(network, directory):
     return path
 
 
-def analyse(directory):
+def step_figures(directory, found):
+    """S21 at 4 GHz in the high setting, and the step from it to this run's setting."""
+    frequency, _, v2 = port_voltages(Path(directory) / OTHER_SETTING_FILE)
+    high = value_at(frequency, db20(2 * v2), CENTRE, "S21 at 4 GHz in the high setting")
+    return {"s21_high_4g_db": high, "step_4g_db": high - found["s21_4g_db"]}
+
+
+def analyse(directory, step=False):
     directory = Path(directory)
     network = read_network(directory)
     write_touchstone(network, directory)
     noise_frequency, nf_db = read_noise_figure(directory)
-    return figures(network, noise_frequency, nf_db)
+    found = figures(network, noise_frequency, nf_db)
+    if step:
+        found.update(step_figures(directory, found))
+    return found
 
 
 def main(argv=None):
@@ -191,10 +204,13 @@ def main(argv=None):
                                      description="Figures of the sparam bench from its raw files.")
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the raw files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--step", action="store_true",
+                        help=f"also read {OTHER_SETTING_FILE}, the high setting at 4 GHz, and print the "
+                             "gain step to it")
     arguments = parser.parse_args(argv)
     if not arguments.directory:
         raise PostError("no run folder given and SIGNOFF_DIR is not set")
-    return analyse(arguments.directory)
+    return analyse(arguments.directory, arguments.step)
 
 
 if __name__ == "__main__":
