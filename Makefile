@@ -76,17 +76,20 @@ clean:
 
 # datasheet material, outside CI: the sparam bench at each corner as Touchstone, the plots, the leaf views
 SPEC_CORNERS = $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("signoff/lna.limits.toml", "rb"))["corner"]))')
-SPARAM_RUNS := build/signoff/lna.sim.sparam/spec/sparam
+SETTINGS := high:sparam low:sparam_low
 
 # signoff sim empties its folder on every run, so each corner's file is copied before the next
 touchstone: netlists layout
 	rm -rf build/touchstone
 	@mkdir -p build/touchstone
 	@corners="$(SPEC_CORNERS)"; [ -n "$$corners" ] || { echo "touchstone: no corners in signoff/lna.limits.toml"; exit 1; }; \
-	for corner in $$corners; do \
-		signoff sim $(CONFIG) sparam --corner $$corner || { echo "touchstone: the sparam bench failed at $$corner"; exit 1; }; \
-		[ -s $(SPARAM_RUNS)/$$corner/sparam.s2p ] || { echo "touchstone: the sparam bench wrote no sparam.s2p at $$corner"; exit 1; }; \
-		cp $(SPARAM_RUNS)/$$corner/sparam.s2p build/touchstone/lna_$$corner.s2p && echo "build/touchstone/lna_$$corner.s2p"; \
+	for pair in $(SETTINGS); do \
+		setting=$${pair%%:*}; bench=$${pair#*:}; runs=build/signoff/lna.sim.$$bench/spec/$$bench; \
+		for corner in $$corners; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || { echo "touchstone: the $$bench bench failed at $$corner"; exit 1; }; \
+			[ -s $$runs/$$corner/sparam.s2p ] || { echo "touchstone: the $$bench bench wrote no sparam.s2p at $$corner"; exit 1; }; \
+			cp $$runs/$$corner/sparam.s2p build/touchstone/lna_$${setting}_$$corner.s2p && echo "build/touchstone/lna_$${setting}_$$corner.s2p"; \
+		done; \
 	done
 
 # compression at tt and at ss_cold, where the model's 1 dB point is lowest
