@@ -78,9 +78,10 @@ C {lab_wire.sym} 140 -100 0 0 {name=l3 sig_type=std_logic lab=GATE}
 T {Csh, 3 pF, 11 ohm at 4 GHz
 top plate on OUT1, bottom
 plate on X, the switch side} -620 40 0 0 0.2 0.2 {}
-T {24 um, 32 ohm at ff_hot on;
-off, 15 fF on X, and with Csh
-in series, no more on OUT1} -620 200 0 0 0.2 0.2 {}
+T {28 um low-Vt, 25 to 31 ohm on at
+the hot corners; off, about 10 fF
+on X at VDD, which OUT1 sees
+through Csh} -620 200 0 0 0.2 0.2 {}
 T {16 um, about 100 ohm on, so RF
 falls to about 80 ohm and the input
 stays matched at the low gain;
@@ -95,6 +96,10 @@ N -340 110 -340 150 {lab=X}
 N -340 210 -340 300 {lab=VSS}
 N -340 180 -300 180 {lab=VSS}
 N -300 180 -300 300 {lab=VSS}
+N -340 130 -240 130 {lab=X}
+N -240 130 -240 150 {lab=X}
+N -240 210 -240 240 {lab=LGB}
+N -260 180 -300 180 {lab=VSS}
 N -420 180 -380 180 {lab=LG}
 N 680 0 680 20 {lab=SOURCE}
 N 680 80 680 100 {lab=FB}
@@ -123,7 +128,7 @@ N 1460 150 1490 150 {lab=VSS}
 N 1490 150 1490 300 {lab=VSS}
 N 1460 105 1540 105 {lab=LG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -340 80 0 0 {name=Csh model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -360 180 0 0 {name=MSH L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 180 0 0 {name=MSH L=0.15 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 50 2 0 {name=MRF L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 60 0 0 {name=MPI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 150 0 0 {name=MNI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,3 +140,10 @@ C {lab_wire.sym} -410 180 0 0 {name=l5 sig_type=std_logic lab=LG}
 C {lab_wire.sym} 740 50 0 0 {name=l6 sig_type=std_logic lab=LG}
 C {lab_wire.sym} 1530 105 0 0 {name=l7 sig_type=std_logic lab=LG}
 C {lab_wire.sym} 1380 105 0 0 {name=l8 sig_type=std_logic lab=LGB}
+C {sky130_fd_pr/res_xhigh_po.sym} -240 180 0 0 {name=RX W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_wire.sym} -240 230 0 0 {name=l9 sig_type=std_logic lab=LGB}
+T {100 k from LGB holds X at VDD
+while the switch is off, so the
+switch's drain junction is reverse
+biased and X never floats. No DC
+current in either setting} -200 140 0 0 0.2 0.2 {}
