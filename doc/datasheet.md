@@ -179,7 +179,7 @@ The full power sweep of the transistors is a make target, outside CI. `make powe
 | Leaf | Size (um) | Holds |
 |---|---|---|
 | lna_input | 109.0 x 111.1 | M1, M2, M3 (64 fingers of 4 um each), the bias diode M1D among M1's fingers, Cn, Cp, Cbn, Ccas, the gate resistors |
-| lna_feedback | 84.0 x 48.2 | SF1 and its sink, RF and CF, Cs, Cfb |
+| lna_feedback | 126.6 x 48.2 | SF1 and its sink, RF and CF, Cs, Cfb, the low-gain shunt Csh with its switch MSH, the RF switch MRF, the LOWGAIN decoder |
 | lna_buffer | 105.0 x 56.9 | SF2 and its sink (200 fingers of 2 um at L = 1 um), each in an isolated p-well, Cb, RG, RNS |
 | lna_replica | 7.4 x 19.3 | M1r, M2r, M3r, 8 fingers each |
 
