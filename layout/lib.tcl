@@ -51,11 +51,12 @@ proc pin {name layer x1 y1 x2 y2} {
 # A MOSFET from the kit's generator, centred on (x, y), with its gate heads at both ends merged
 # into bars on poly, li and metal1. The generator contacts a short gate at one end only, so the
 # bars halve the gate resistance and take a contact at each end of every finger.
+# FLAVOUR is the model's suffix, _lvt for a low-Vt device.
 # Returns a dict: cols (x of the source/drain columns, drain first), ytop and ybot (gate bar
 # centres), pitch, and ringx (x offset of the guard ring's contact line from the centre).
-proc mos {type x y w l nf {guard 1}} {
+proc mos {type x y w l nf {guard 1} {flavour {}}} {
     box 0 0 0 0
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    set p [sky130::sky130_fd_pr__${type}_01v8${flavour}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
@@ -63,7 +64,7 @@ proc mos {type x y w l nf {guard 1}} {
     # metal1 along both sides of the guard ring, to tie it there
     foreach side {viagl viagr} {dict set p $side 80}
     dict set p min_allc 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $p
+    sky130::sky130_fd_pr__${type}_01v8${flavour}_draw $p
 
     # column pitch as the generator spaces fingers (a short gate is stretched to 0.19 um)
     set he [expr {$nf > 1 && $l < 0.185 ? 0.095 : $l / 2.0}]

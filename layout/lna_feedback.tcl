@@ -57,7 +57,7 @@ set sinks {}
 foreach y $rows {lappend sinks [mos nfet 46.5 $y 2 1 12]}
 
 # switches and the LOWGAIN decoder
-set msh [mos nfet -3.0 4.4 6 0.15 4]
+set msh [mos nfet -3.0 4.9 7 0.15 4 1 _lvt]
 set mrf [mos nfet 56.8 36.5 8 0.15 2]
 set mni1 [mos nfet 31.4 32.13 1 0.15 1]
 set mpi1 [mos pfet 31.4 37.195 2 0.15 1]
@@ -122,13 +122,25 @@ rect metal2 54.2 33.25 57.45 33.75
 rect metal2 56.1 33.15 57.5 33.85
 
 # MSH under Csh: X from the two drain columns up into Csh's bottom plate, VSS on the other three
-colvias $msh 6.5 {1 3} 0.44
-rect metal2 -3.7 6.2 -2.3 6.8
-stack -3.0 6.5 3 2
-rect metal3 -3.3 6.2 -2.7 9.9
-colvias $msh 2.5 {0 2 4} 0.44
+colvias $msh 7.0 {1 3} 0.44
+rect metal2 -3.7 6.7 -2.3 7.3
+stack -3.0 7.0 3 2
+rect metal3 -3.3 6.7 -2.7 9.9
+colvias $msh 3.0 {0 2 4} 0.44
 colvia -4.53 2.5
 colvia -1.47 2.5
+
+# RX beside MSH, from X up into Csh's bottom plate to LGB along the bottom edge and up to the
+# decoder
+place sky130_fd_pr__res_xhigh_po_0p35 -16.0 5.0 -turn {clockwise 90} l 13.6 viagl 80 viagr 80
+stack -7.89 5.0 3
+rect metal3 -8.09 4.74 -7.69 9.9
+stack -24.11 5.0 2
+rect metal2 -24.31 0.0 -23.91 5.2
+rect metal2 -24.31 0.0 32.8 0.4
+stack 32.6 0.2 3 2
+rect metal3 32.4 0.0 32.8 34.5
+stack 32.6 34.3 3 2
 
 # VSS along the bottom on metal1 and metal2, from MSH to the VSS spine
 rect metal2 -4.8 1.7 38.69 3.3
