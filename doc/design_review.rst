@@ -31,6 +31,13 @@ no runs of the project's benches. Figures in rows 26 to P13 come from the drawn 
 extracted, with lna_ota, lna_bias and lna_decap as schematics, in ``signoff sim`` runs of the
 project's benches unless a row says otherwise.
 
+Rows 32 to 39 come from the review of the low gain setting by one reviewer who read only the
+specification and a short plan of the change (the LOWGAIN decoder, the OUT1 shunt, the RF
+switch, and the figures of the first runs with the switches as schematic devices). That reviewer
+worked by hand and with small ngspice decks of its own on the kit's switch models, and made no
+runs of the project's benches. The fixes quote ``signoff sim`` runs on the drawn leaves
+extracted.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -471,3 +478,61 @@ project's benches unless a row says otherwise.
      - minor
      - The whole of ``.ci/run`` is timed, and the README records it.
      - The README's CI time.
+   * - 32
+     - The high setting's stack gain at ff_hot (lna_input's own row, 14.7 dB) rested on a credit
+       from the gate resistor's new poly that the kit model does not give, so it would fall to
+       about 14.62 dB.
+     - critical
+     - Confirmed: 14.63 dB with the first switch. The row's bench also showed that a floating X
+       gives 14.68 or 14.83 dB by the sign of a 1e-18 V offset, because the model swaps the off
+       switch's drain and source at zero volts. The switch is now low-Vt at 28 um, X is held at
+       VDD through 100 kohm from LGB while the switch is off (no DC current in either setting),
+       and the IBN mirror has 15 + code units. The row gives 14.90 dB at ff_hot.
+     - Row stack_gain of lna_input at every corner. The note "Stack gain with the switches off".
+   * - 33
+     - MRF's on-resistance follows FB's DC level, which the plan did not give, and rises fast
+       above 0.6 V at ss_cold.
+     - major
+     - FB sits at SF1's source, 0.45 V at ff_hot. The low setting's S11 is -9.3 dB at worst
+       (ff_cold) and its S21 spread is 4.9 dB across the corners.
+     - Rows low_s11, low_s21_min and low_s21_max at every corner.
+   * - 34
+     - MSH spans 17.7 to 42.4 ohm over the corners, and a few ohms of layout in the shunt path
+       would use up the low setting's margin at ss_hot.
+     - major
+     - MSH is low-Vt at 28 um, under Csh with one metal3 stub to the plate. Extracted, the low
+       setting's S21 spans -1.53 dB (ff_cold) to 3.42 dB (ss_hot). The resistance of that path
+       is not extracted.
+     - Rows low_s21_min and low_s21_max at every corner.
+   * - 35
+     - Nothing supports the input P1dB of -14 dBm in the low setting.
+     - major
+     - Not repaired yet. The model's low-setting rows come with the block-built model, which is
+       listed in ``signoff/pending``.
+     - Open.
+   * - 36
+     - MRF puts about 9 fF on FB, and X about 17 fF, so OUT1 sees about 42 fF before routes.
+     - minor
+     - The drawn leaf's extraction at 4 GHz with the first switch gave 43 to 48 fF on OUT1 and
+       about 10 fF on FB. X now sits at VDD, which lowers the switch's junction share.
+     - Row stack_gain, and the high setting's S21 and NF rows.
+   * - 37
+     - With X floating in the high setting, a large swing can pump it positive, and asserting
+       LOWGAIN would then step OUT1.
+     - minor
+     - X never floats: 100 kohm from LGB holds it at VDD while the switch is off. The bench
+       ``setting`` moves LOWGAIN both ways with 1 ns edges and holds OUT1 within 20 mV from 2 us.
+     - Rows setting_out1_up and setting_out1_down at every corner.
+   * - 38
+     - An open LOWGAIN pin leaves the setting undefined.
+     - minor
+     - Not changed in the circuit, because a resistive pull would draw current in one of the
+       settings. The README and the datasheet require the pin to be driven.
+     - The ports tables.
+   * - 39
+     - The low setting's stability is not given on the package model, where Csh can resonate
+       with the ground pins near 1.3 GHz.
+     - minor
+     - The bench ``package_low`` runs the nominal package in the low setting at every corner:
+       K at least 2.02 and mu at least 1.21 (ff_cold).
+     - Rows low_package_k and low_package_mu.

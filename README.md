@@ -46,7 +46,7 @@ Each drawn leaf also has its own configuration of kind analog, which holds its D
 
 Seven planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), the follower left on the core's rails (package_k), the ground tie left out (package_k), and the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on the design of commit 3a47fb4, the same circuit as the CI run's, and none missed a row (`doc/crossings.md`). `make power-sweep` was run on it too (`doc/power-sweep.md`): the transistors' input P1dB at ss_cold is -20.8 dBm at every OUT1 shift up to 150 mV, against the model's -20.3 dBm.
 
-The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault.
+The IP holds no clocked logic. TRIM and LOWGAIN are static pins, decoded by inverters in lna_bias and lna_feedback, so there is no RTL, no OpenROAD flow and no logic fault.
 
 ## Ports
 
@@ -56,7 +56,8 @@ The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, s
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
 | VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate and RFIN's pad ground |
 | VDDB, VSSB | supply | the output buffer's own rail pair, from the same 1.8 V rail as VDD, each with its own pin |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.5 % a code. Code 4 (100) is nominal, and every figure is taken there |
+| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.3 % a code. Code 4 (100) is nominal, and every figure is taken there |
+| LOWGAIN | in, static | 1.8 V CMOS, high selects the low gain setting. It has no internal pull and must be driven |
 
 ## Integration in a package
 

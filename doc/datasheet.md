@@ -24,7 +24,8 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
 | VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate |
 | VDDB, VSSB | supply | the output buffer's own rail pair, from the same rail as VDD |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.5 % a code. Code 4 (100) is nominal |
+| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.3 % a code. Code 4 (100) is nominal |
+| LOWGAIN | in, static | 1.8 V CMOS, high selects the low gain setting. It has no internal pull and must be driven |
 
 The IP holds no logic. TRIM is a static pin that inverters in lna_bias decode, so there is no RTL, no OpenROAD flow and no logic fault.
 
