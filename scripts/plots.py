@@ -22,6 +22,10 @@ matplotlib.use("Agg")
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+CONFIG = ROOT / "signoff" / "lna.toml"
+LOW_BENCH = "sparam_low"
+LOW_ROWS = {"s21_min": ("low_s21_min", "min"), "s21_max": ("low_s21_max", "max"), "s11": ("low_s11", "max"),
+            "nf": ("low_nf", "max"), "k": ("low_rollett_k", "min"), "mu": ("low_mu", "min")}
 DEFAULT_RUN = ROOT / "build" / "signoff" / "lna"
 DEFAULT_OUTPUT = ROOT / "doc" / "plots"
 
@@ -63,6 +67,21 @@ def specification():
         if not row.get("stretch") and "corners" not in row:
             limits[row["figure"]] = (row.get("min"), row.get("max"))
     return corners, limits
+
+
+def low_limits():
+    """The low gain setting's limits, which are the project's own rows in signoff/lna.toml."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise PlotError(f"{CONFIG}: {error}") from error
+    found = {}
+    for key, (name, side) in LOW_ROWS.items():
+        value = rows.get(name, {}).get(side)
+        if value is None:
+            raise PlotError(f"{CONFIG}: no {side} for row {name}")
+        found[key] = float(value)
+    return found
 
 
 def limit(limits, figure, side):
@@ -156,10 +175,10 @@ def footer(run, report, cells, name=None):
 
 # data
 
-def load_corner(run, corner):
-    folder = run / "spec" / "sparam" / corner
+def load_corner(run, corner, bench="sparam"):
+    folder = run / "spec" / bench / corner
     if not folder.is_dir():
-        raise PlotError(f"{shown(run)}: no sparam run at corner {corner} ({shown(folder)} is missing)")
+        raise PlotError(f"{shown(run)}: no {bench} run at corner {corner} ({shown(folder)} is missing)")
     try:
         network = sparam.read_network(folder)
         noise_frequency, nf_db = sparam.read_noise_figure(folder)
@@ -261,25 +280,26 @@ def corner_legend(ax, location="best"):
     ax.legend(fontsize=7.5, loc=location, ncol=2, framealpha=0.9)
 
 
-def s_parameter_plot(data, name, row, column, limit_value, note):
+def s_parameter_plot(data, name, row, column, limit_value, note, setting=""):
     figure, (ax,) = new_figure()
     shade_band(ax)
     for corner, corner_data in data.items():
         network = corner_data["network"]
         ax.plot(network.f / GHZ, sparam.db20(network.s[:, row, column]), color=CORNER_COLOURS.get(corner),
                 linewidth=1.1, label=corner)
-    if limit_value is not None:
-        band_limit(ax, limit_value, "dB")
+    for value in (limit_value if isinstance(limit_value, tuple) else (limit_value,)):
+        if value is not None:
+            band_limit(ax, value, "dB")
     log_frequency_axis(ax)
     low, high = (edge / GHZ for edge in sparam.BAND)
-    ax.set_title(f"{name}, band {low:g} to {high:g} GHz shaded", fontsize=10)
+    ax.set_title(f"{name}{setting}, band {low:g} to {high:g} GHz shaded", fontsize=10)
     ax.set_xlabel("Frequency (GHz)", fontsize=9)
     ax.set_ylabel(f"|{name}| (dB)", fontsize=9)
     corner_legend(ax)
     return finish(figure, [ax], note)
 
 
-def noise_plot(data, limit_value, note):
+def noise_plot(data, limit_value, note, setting=""):
     figure, (ax,) = new_figure()
     for corner, corner_data in data.items():
         frequency, nf_db = corner_data["noise"]
@@ -288,7 +308,7 @@ def noise_plot(data, limit_value, note):
     ax.set_xlim(sparam.BAND[0] / GHZ, sparam.BAND[1] / GHZ)
     low, high = ax.get_ylim()
     ax.set_ylim(min(low, 0), max(high, limit_value + 0.5))
-    ax.set_title("Noise figure, source at 290 K", fontsize=10)
+    ax.set_title(f"Noise figure{setting}, source at 290 K", fontsize=10)
     ax.set_xlabel("Frequency (GHz)", fontsize=9)
     ax.set_ylabel("NF (dB)", fontsize=9)
     corner_legend(ax, "lower right")
@@ -373,6 +393,8 @@ def build(run, corners=None, skip_compression=False, compression_corners=None, n
         "stability.png": render(stability_plot(data, limit(limits, "sparam.k_min", "min"),
                                                limit(limits, "sparam.mu_min", "min"), note)),
     }
+    if (run / "spec" / LOW_BENCH).is_dir():
+        pngs.update(low_setting_plots(run, corners, note))
     if compression:
         power_limit = limit(limits, "model.ip1db_dbm", "min")
         chosen = compression_corners or list(compression)
@@ -383,6 +405,20 @@ def build(run, corners=None, skip_compression=False, compression_corners=None, n
             curves = compression[corner]
             pngs[f"compression_{corner}.png"] = render(compression_plot(curves, corner, power_limit, note))
     return pngs
+
+
+def low_setting_plots(run, corners, note):
+    limits = low_limits()
+    data = {corner: load_corner(run, corner, LOW_BENCH) for corner in corners}
+    setting = " in the low gain setting"
+    return {
+        "low_s21.png": render(s_parameter_plot(data, "S21", 1, 0, (limits["s21_min"], limits["s21_max"]), note,
+                                               setting)),
+        "low_s11.png": render(s_parameter_plot(data, "S11", 0, 0, limits["s11"], note, setting)),
+        "low_s22.png": render(s_parameter_plot(data, "S22", 1, 1, None, note, setting)),
+        "low_noise_figure.png": render(noise_plot(data, limits["nf"], note, setting)),
+        "low_stability.png": render(stability_plot(data, limits["k"], limits["mu"], note)),
+    }
 
 
 def main(argv=None):
