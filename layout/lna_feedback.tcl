@@ -58,7 +58,7 @@ foreach y $rows {lappend sinks [mos nfet 46.5 $y 2 1 12]}
 
 # switches and the LOWGAIN decoder
 set msh [mos nfet -3.0 4.9 7 0.15 4 1 _lvt]
-set mrf [mos nfet 56.8 36.5 8 0.15 2]
+set mrf [mos nfet 56.8 35.5 6 0.15 2]
 set mni1 [mos nfet 31.4 32.13 1 0.15 1]
 set mpi1 [mos pfet 31.4 37.195 2 0.15 1]
 set mni2 [mos nfet 34.9 31.63 2 0.15 1]
