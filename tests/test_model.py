@@ -6,13 +6,15 @@ import numpy as np
 import pytest
 import skrf
 
-from anthem_reuse import compression, model, twoport
+from anthem_reuse import compression, model, model_decks, twoport
+from anthem_reuse.rawfile import read_raw
 from anthem_reuse.report import PostError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 KT0 = twoport.BOLTZMANN * twoport.T0
 FREQUENCY = np.array([3.1e9, 4e9, 4.9e9])
+TONE = model_decks.TONE
 
 
 def matched_stage(gain_db, nf_db, z0=50.0):
@@ -112,6 +114,32 @@ def test_node_voltages_of_a_matched_pad():
     assert np.abs(voltages[1]) == pytest.approx(np.full(3, 0.5 * 10 ** (-6 / 20)))
 
 
+def test_thevenin_of_a_matched_pad():
+    open_circuit, impedance = model.thevenin(pad_chain(6.0), 50.0)
+    assert np.abs(open_circuit) == pytest.approx(np.full(3, 10 ** (-6 / 20)))
+    assert impedance == pytest.approx(np.full(3, 50.0 + 0j))
+
+
+@pytest.mark.parametrize("impedance", [55 + 40j, 30 - 25j])
+def test_impedance_lines_at_the_tone(tmp_path, impedance):
+    deck = "\n".join([
+        "* source impedance into 50 ohm",
+        "Vs s 0 dc 0 ac 1",
+        *model_decks.impedance_lines("source", "s", "x", impedance),
+        "Rl x 0 50",
+        ".control", "set num_threads=1",
+        f"ac lin 1 {TONE:g} {TONE:g}",
+        "write drive.raw v(x)", ".endc", ".end", ""])
+    model_decks.run_ngspice(deck, tmp_path, "drive", ["drive.raw"], minutes=1)
+    found = read_raw(tmp_path / "drive.raw").plot("v(x)").vector("v(x)")[0]
+    assert found == pytest.approx(50 / (50 + impedance), rel=1e-6)
+
+
+def test_a_source_without_resistance_fails():
+    with pytest.raises(PostError, match="positive real part"):
+        model_decks.impedance_lines("source", "s", "x", -5 + 40j)
+
+
 # the small-signal deck's terminations, on a pad simulated at 290 K
 
 @pytest.fixture(scope="module")
@@ -123,14 +151,14 @@ def pad_run(tmp_path_factory):
         ".include dut.cir",
         ".temp 16.85",
         "Xdut p1 ina dut",
-        model.termination("p1"),
-        model.termination("ina"),
+        model_decks.termination("p1"),
+        model_decks.termination("ina"),
         ".control", "set num_threads=1", "op",
-        *model.drive_lines("input", "p1", "ina"),
-        *model.noise_lines("input", "p1", "ina", model.SOURCE_PULL["input"]),
+        *model_decks.drive_lines("input", "p1", "ina"),
+        *model_decks.noise_lines("input", "p1", "ina", model_decks.SOURCE_PULL["input"]),
         ".endc", ".end", ""])
     outputs = ["ac_input_0.raw", "ac_input_1.raw"] + [f"noise_input_{k}.raw" for k in range(5)]
-    model.run_ngspice(deck, directory, "pad", outputs, minutes=1)
+    model_decks.run_ngspice(deck, directory, "pad", outputs, minutes=1)
     return directory
 
 
@@ -165,8 +193,8 @@ def test_a_garbled_ac_run_fails(pad_run, tmp_path):
 # compression
 
 def clipped_sine(amplitude, limit, gain=1.0, points_per_cycle=40, cycles=20):
-    time = np.arange(cycles * points_per_cycle + 1) / (points_per_cycle * model.TONE)
-    return time, np.clip(gain * amplitude * np.sin(2 * np.pi * model.TONE * time + 0.3), -limit, limit)
+    time = np.arange(cycles * points_per_cycle + 1) / (points_per_cycle * TONE)
+    return time, np.clip(gain * amplitude * np.sin(2 * np.pi * TONE * time + 0.3), -limit, limit)
 
 
 def clipper_one_db_ratio():
@@ -182,34 +210,34 @@ def clipper_one_db_ratio():
 def test_fundamental_of_a_known_tone():
     # a simulator's uneven steps, 25 a cycle on average
     steps = np.random.default_rng(1).uniform(0.5, 1.5, 300)
-    time = np.concatenate(([0], np.cumsum(steps))) * 12 / model.TONE / np.sum(steps)
-    wave = 0.4 + 0.3 * np.cos(2 * np.pi * model.TONE * time - 1) + 0.05 * np.sin(6 * np.pi * model.TONE * time)
-    assert compression.fundamental(time, wave, model.TONE, 1 / model.TONE, 10) == pytest.approx(0.3, rel=1e-2)
+    time = np.concatenate(([0], np.cumsum(steps))) * 12 / TONE / np.sum(steps)
+    wave = 0.4 + 0.3 * np.cos(2 * np.pi * TONE * time - 1) + 0.05 * np.sin(6 * np.pi * TONE * time)
+    assert compression.fundamental(time, wave, TONE, 1 / TONE, 10) == pytest.approx(0.3, rel=1e-2)
 
     # drawn straight between points, the tone loses sinc^2 of half a step's phase
-    time = np.arange(1201) / (100 * model.TONE)
-    wave = 0.3 * np.cos(2 * np.pi * model.TONE * time - 1)
+    time = np.arange(1201) / (100 * TONE)
+    wave = 0.3 * np.cos(2 * np.pi * TONE * time - 1)
     loss = np.sinc(1 / 100) ** 2
-    assert compression.fundamental(time, wave, model.TONE, 0, 12) == pytest.approx(0.3 * loss, rel=1e-6)
+    assert compression.fundamental(time, wave, TONE, 0, 12) == pytest.approx(0.3 * loss, rel=1e-6)
 
 
 def test_fundamental_outside_the_run_fails():
     time, wave = clipped_sine(0.1, 1.0, cycles=5)
     with pytest.raises(PostError, match="does not cover"):
-        compression.fundamental(time, wave, model.TONE, 0, 10)
+        compression.fundamental(time, wave, TONE, 0, 10)
 
 
 def test_fundamental_with_too_few_points_fails():
     time, wave = clipped_sine(0.1, 1.0, points_per_cycle=8)
     with pytest.raises(PostError, match="too few"):
-        compression.fundamental(time, wave, model.TONE, 0, 10)
+        compression.fundamental(time, wave, TONE, 0, 10)
 
 
 def test_hard_clipper_one_db_point_in_closed_form():
     limit, gain = 0.2, 3.0
     power = np.arange(-30, -5, 0.25)
     emf = compression.emf_for_dbm(power)
-    output = [compression.fundamental(*clipped_sine(e / 2, limit, gain), model.TONE, 0, 20) for e in emf]
+    output = [compression.fundamental(*clipped_sine(e / 2, limit, gain), TONE, 0, 20) for e in emf]
     found = compression.one_db_point(power, compression.transducer_gain_db(output, emf))
     peak = limit / clipper_one_db_ratio() / gain
     expected = 10 * math.log10((2 * peak) ** 2 / (8 * 50) / 1e-3)
@@ -219,7 +247,7 @@ def test_hard_clipper_one_db_point_in_closed_form():
 def test_cascaded_curves_clip_at_the_second_stage():
     inputs = np.geomspace(1e-3, 1.0, 40)
     first = compression.Curve(inputs, 4 * inputs)
-    second = compression.Curve(4 * inputs, [compression.fundamental(*clipped_sine(a, 0.5), model.TONE, 0, 20)
+    second = compression.Curve(4 * inputs, [compression.fundamental(*clipped_sine(a, 0.5), TONE, 0, 20)
                                            for a in 4 * inputs])
     loss = np.sinc(1 / 40) ** 2
     assert second(first(inputs[:5])) == pytest.approx(4 * inputs[:5] * loss, rel=1e-6)
@@ -261,15 +289,15 @@ def test_staircase_levels_and_windows(tmp_path):
     levels = np.array([0.01, 0.05, 0.2])
     deck = "\n".join([
         "* staircase into a divider",
-        *model.staircase("tone", "s", "0", levels, "1"),
+        *model_decks.staircase("tone", "s", "0", levels, "1"),
         "R1 s out 50",
         "R2 out 0 50",
-        ".control", "set num_threads=1", model.transient_line(levels.size),
+        ".control", "set num_threads=1", model_decks.transient_line(levels.size),
         "write stair.raw v(s) v(out)", ".endc", ".end", ""])
-    model.run_ngspice(deck, tmp_path, "stair", ["stair.raw"], minutes=1)
+    model_decks.run_ngspice(deck, tmp_path, "stair", ["stair.raw"], minutes=1)
     found = model.level_amplitudes(tmp_path / "stair.raw", ("v(s)", "v(out)"), levels.size)
     assert found[:, 1] / found[:, 0] == pytest.approx(np.full(levels.size, 0.5), rel=1e-6)
-    loss = np.sinc(model.STEP * model.TONE) ** 2
+    loss = np.sinc(model_decks.STEP * TONE) ** 2
     assert found[:, 0] == pytest.approx(levels * loss, rel=1e-4)
 
 
@@ -284,7 +312,7 @@ def test_offset_search_on_a_known_resistance(tmp_path):
         "dc ioffset 0 1m 25u", "write offset_up.raw v(xdut.xcore.out1)",
         "dc ioffset 0 -1m -25u", "write offset_down.raw v(xdut.xcore.out1)",
         ".endc", ".end", ""])
-    model.run_ngspice(deck, tmp_path, "offset", ["offset_up.raw", "offset_down.raw"], minutes=1)
+    model_decks.run_ngspice(deck, tmp_path, "offset", ["offset_up.raw", "offset_down.raw"], minutes=1)
     nominal, currents = model.offset_currents(tmp_path, {"low": 0.9 - 0.1, "high": 0.9 + 0.13})
     assert nominal == pytest.approx(0.9)
     assert currents["low"] == pytest.approx(-0.1 / 400, rel=1e-6)
@@ -296,26 +324,109 @@ def test_offset_search_on_a_known_resistance(tmp_path):
 # the IP's netlist and configuration
 
 def test_cut_changes_only_the_named_nodes():
-    text = model.subcircuit_text(ROOT)
-    cut = model.cut_subcircuits(text)
+    text = model_decks.subcircuit_text(ROOT)
+    cut = model_decks.cut_subcircuits(text)
     for name, cut_name, nodes in (("lna_core", "lna_core_cut", ["OUT1", "OUT1B"]),
                                   ("lna_top", "lna_top_cut", ["INA", "IN", "OUT1", "OUT1B"])):
-        header, body = model.subcircuit(text, name)
-        cut_header, cut_body = model.subcircuit(cut, cut_name)
+        header, body = model_decks.subcircuit(text, name)
+        cut_header, cut_body = model_decks.subcircuit(cut, cut_name)
         assert cut_header.split()[2:] == header.split()[2:] + nodes
         changed = [(old.split(), new.split()) for old, new in zip(body, cut_body) if old.split() != new.split()]
         assert len(body) == len(cut_body) and len(changed) == (1 if name == "lna_core" else 2)
-    _, core = model.subcircuit(cut, "lna_core_cut")
+    _, core = model_decks.subcircuit(cut, "lna_core_cut")
     assert next(line for line in core if line.startswith("Xbuffer")).split()[1] == "OUT1B"
-    _, top = model.subcircuit(cut, "lna_top_cut")
+    _, top = model_decks.subcircuit(cut, "lna_top_cut")
     assert next(line for line in top if line.startswith("Rlg")).split()[2] == "INA"
 
 
 def test_a_dropped_element_is_seen():
-    text = model.subcircuit_text(ROOT)
+    text = model_decks.subcircuit_text(ROOT)
     text = "\n".join(line for line in text.splitlines() if not line.startswith("Xbuffer"))
     with pytest.raises(PostError, match="Xbuffer"):
-        model.cut_subcircuits(text)
+        model_decks.cut_subcircuits(text)
+
+
+# gain settings
+
+def test_settings_judge_levels_that_they_run():
+    assert [setting.lowgain for setting in model.SETTINGS] == ["0", "VDD"]
+    for setting in model.SETTINGS:
+        assert list(setting.levels) == sorted(setting.levels)
+        assert setting.judged in setting.levels and setting.reference == (setting.levels[0], setting.judged)
+    assert len(model.LOW.levels) < len(model.HIGH.levels)
+
+
+def test_figure_names_of_each_setting():
+    assert model.HIGH.figure("ip1db", "dbm") == "ip1db_dbm"
+    assert model.HIGH.figure("ip1db", "dbm", "low") == "ip1db_low_dbm"
+    assert model.LOW.figure("ip1db", "dbm") == "ip1db_lowgain_dbm"
+    assert model.LOW.figure("ip1db", "dbm", "low") == "ip1db_lowgain_low_dbm"
+
+
+def test_every_model_row_names_a_figure_of_its_setting():
+    rows = [row for _, row in model.spec_rows(ROOT / "signoff" / "lna.toml", ROOT)
+            if row.get("figure", "").startswith("model.")]
+    made = {setting.figure(quantity, unit) for setting in model.SETTINGS
+            for quantity, unit in (("ip1db", "dbm"), ("s21_error", "db"), ("compression_error", "db"),
+                                   ("compression_transistors", "db"))}
+    assert {row["figure"].split(".", 1)[1] for row in rows} <= made
+    assert any("lowgain" in row["figure"] for row in rows)
+
+
+def test_a_moved_operating_point_fails():
+    model.same_operating_point((0.9, -8e-3), (0.9 + 0.2e-3, -8.001e-3), model.LOW)
+    with pytest.raises(PostError, match="moves the operating point"):
+        model.same_operating_point((0.9, -8e-3), (0.905, -8e-3), model.LOW)
+    with pytest.raises(PostError, match="moves the operating point"):
+        model.same_operating_point((0.9, -8e-3), (0.9, -8.1e-3), model.LOW)
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return model_decks.Corner("tt", 1.8, header, netlist)
+
+
+def ports_of(deck):
+    """Node of every port of the IP's instance, by the port names of its subcircuit."""
+    line = next(line for line in deck.splitlines() if line.startswith("Xdut"))
+    words = line.split()
+    header, _ = model_decks.subcircuit(model_decks.cut_subcircuits(model_decks.subcircuit_text(ROOT))
+                                       + model_decks.subcircuit_text(ROOT), words[-1])
+    names = header.split()[2:]
+    assert len(names) == len(words) - 2
+    return dict(zip(names, words[1:-1]))
+
+
+@pytest.mark.parametrize("setting", model.SETTINGS, ids=lambda setting: setting.name)
+def test_every_deck_ties_lowgain_to_its_setting(corner, setting):
+    currents = {"low": -1e-4, "high": 1e-4}
+    decks = [
+        model_decks.blocks_deck(corner, ROOT, setting.lowgain),
+        model_decks.whole_deck(corner, ROOT, setting.lowgain),
+        model_decks.compression_deck(corner, ROOT, currents, {"reference": setting.reference}, setting.lowgain),
+        model_decks.stack_deck(corner, ROOT, setting.lowgain, [0.01, 0.1], 55 + 40j, currents),
+        model_decks.buffer_deck(corner, ROOT, setting.lowgain, [0.01, 0.1], 20 - 5j, 0.9),
+    ]
+    for deck in decks:
+        assert ports_of(deck)["LOWGAIN"] == setting.lowgain
+
+
+def test_the_stack_deck_drives_in_and_loads_out1_with_the_buffer(corner):
+    deck = model_decks.stack_deck(corner, ROOT, "0", [0.01, 0.1], 55 + 40j, {"low": -1e-4, "high": 1e-4})
+    ports = ports_of(deck)
+    assert ports["OUT1"] == ports["OUT1B"] == "out1"
+    assert ports["IN"] == "in" and ports["INA"] == ports["RFIN"] == "0"
+    assert "Cblock source_x in 1e-06" in deck
+    assert "Ioffset 0 out1 dc {offset_current}" in deck
+    assert deck.count("write stack_") == 2
+
+
+def test_only_the_first_setting_sweeps_the_offset(corner):
+    assert model_decks.whole_deck(corner, ROOT, "0").count("dc ioffset") == 2
+    assert "dc ioffset" not in model_decks.whole_deck(corner, ROOT, "VDD", offset_sweep=False)
 
 
 def test_the_window_is_the_specifications_stack_offset():
@@ -403,9 +514,9 @@ def test_not_run_by_signoff_fails(monkeypatch):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(PostError, match="not run by signoff"):
-        model.Corner.from_environment()
+        model_decks.Corner.from_environment()
 
 
 def test_a_failing_deck_fails(tmp_path):
     with pytest.raises(PostError, match="ngspice failed|wrote no"):
-        model.run_ngspice("* broken\nR1 a\n.end\n", tmp_path, "broken", ["x.raw"], minutes=1)
+        model_decks.run_ngspice("* broken\nR1 a\n.end\n", tmp_path, "broken", ["x.raw"], minutes=1)

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import os
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,167 +10,50 @@ from pathlib import Path
 import numpy as np
 
 from . import compression, twoport
+from .model_decks import (BLOCKS, MEASURED_CYCLES, SETTLE_CYCLES, SOURCE_PULL, TERMINATION_BLOCK,
+                          TERMINATION_INDUCTANCE, TERMINATION_SHUNT, TONE, Corner, ModelError, blocks_deck,
+                          buffer_deck, compression_deck, level_time, run_ngspice, stack_deck, whole_deck)
 from .rawfile import read_raw
-from .report import PostError, run_post, signoff_environment
+from .report import run_post
 from .sparam import Z0, noise_figure_db, same_grid
 
 CONFIG = "signoff/lna.toml"
-SUBCIRCUITS = ("spice/lna_core.sp", "spice/lna_top.sp")
 
-COUPLING = "100p"
-PAD = "100f"
-TONE = 4e9
-BAND = (3.1e9, 4.9e9)
-BAND_POINTS = 37
 
-# DC path and blocking capacitor of every port termination in the small-signal deck
-TERMINATION_SHUNT = 1e9
-TERMINATION_BLOCK = 1e-6
-TERMINATION_INDUCTANCE = 1e-15
+@dataclass(frozen=True)
+class Setting:
+    """One gain setting: its LOWGAIN level, the model's staircase and the level judged against the
+    whole IP."""
 
-# source impedances (ohm, henry) for each block's noise, around the impedance it really sees
-SOURCE_PULL = {
-    "input": [(5, 1e-15), (50, 1e-15), (500, 1e-15), (50, 2e-9), (200, 4e-9)],
-    "stage": [(5, 1e-15), (50, 1e-15), (500, 1e-15), (50, 2e-9), (200, 4e-9)],
-    "buffer": [(50, 1e-15), (500, 1e-15), (5000, 1e-15), (500, 20e-9), (2000, 40e-9)],
-}
+    name: str
+    lowgain: str
+    levels: tuple
+    judged: float
+    tag: str
 
-# blocks by their port nodes in the cut deck
-BLOCKS = (("input", "p1", "ina"), ("stage", "in", "out1"), ("buffer", "out1b", "p2"))
+    @property
+    def reference(self):
+        return (self.levels[0], self.judged)
 
-LEVELS_DBM = (-40, -30, -26, -22, -18, -14, -10, -6)
-REFERENCE_DBM = (-40, -22)
-JUDGED_DBM = -22
-SETTLE_CYCLES = 6
-MEASURED_CYCLES = 10
-STEP = 10e-12
+    def figure(self, quantity, unit, end=None):
+        return "_".join(word for word in (quantity, self.tag, end, unit) if word)
+
+
+HIGH = Setting("high", "0", (-40, -30, -26, -22, -18, -14, -10, -6), -22, "")
+LOW = Setting("low", "VDD", (-40, -14, -8, -4, 0), -14, "lowgain")
+SETTINGS = (HIGH, LOW)
 
 # the compression runs cover the whole spread of OUT1 that the specification allows
 OFFSET_ROW = "stack_offset"
 OFFSET_FIGURE = "mismatch.stack_offset_mv"
-# OUT1 sits on about 140 ohm at ff_cold, so 150 mV takes more than 1 mA
-OFFSET_SWEEP = (2e-3, 25e-6)
 ENDS = ("low", "high")
 
+# the operating point that the gain settings must share, so that one offset sweep serves both
+SAME_LEVEL = 1e-3
+SAME_CURRENT = 1e-3
 
-class ModelError(PostError):
-    """The model could not be built or its simulations failed."""
-
-
-# netlist text
-
-def subcircuit_text(root):
-    """lna_core and lna_top as written, without the includes of their cells."""
-    lines = []
-    for name in SUBCIRCUITS:
-        path = Path(root) / name
-        if not path.is_file():
-            raise ModelError(f"{path}: missing")
-        lines += [line for line in path.read_text().splitlines()
-                  if not line.lower().startswith(".include")]
-    return "\n".join(lines) + "\n"
-
-
-def subcircuit(text, name):
-    """(header line, body lines) of one .subckt in text."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines)
-              if line.split()[:2] == [".subckt", name] or line.lower().split()[:2] == [".subckt", name.lower()]]
-    if len(starts) != 1:
-        raise ModelError(f"expected one .subckt {name}, found {len(starts)}")
-    start = starts[0]
-    for end in range(start + 1, len(lines)):
-        if lines[end].lower().startswith(".ends"):
-            return lines[start], lines[start + 1:end]
-    raise ModelError(f".subckt {name} has no .ends")
-
-
-def element(body, name):
-    matches = [i for i, line in enumerate(body) if line.split() and line.split()[0].lower() == name.lower()]
-    if len(matches) != 1:
-        raise ModelError(f"expected one element {name}, found {len(matches)}")
-    if any(line.startswith("+") for line in body):
-        raise ModelError("continuation lines are not expected in lna_core or lna_top")
-    return matches[0]
-
-
-def rename_node(body, name, old, new):
-    """body with one node of one element renamed."""
-    index = element(body, name)
-    words = body[index].split()
-    positions = [i for i, word in enumerate(words[1:], 1) if word.upper() == old.upper()]
-    if len(positions) != 1:
-        raise ModelError(f"element {name} has {len(positions)} nodes named {old}")
-    words[positions[0]] = new
-    return body[:index] + [" ".join(words)] + body[index + 1:]
-
-
-def cut_subcircuits(text):
-    """lna_core_cut and lna_top_cut: the IP cut at IN (ports INA, IN) and at OUT1 (OUT1, OUT1B)."""
-    header, body = subcircuit(text, "lna_core")
-    body = rename_node(body, "Xbuffer", "OUT1", "OUT1B")
-    core = [header.replace("lna_core", "lna_core_cut", 1) + " OUT1 OUT1B"] + body + [".ends lna_core_cut"]
-
-    header, body = subcircuit(text, "lna_top")
-    body = rename_node(body, "Rlg", "IN", "INA")
-    index = element(body, "Xcore")
-    words = body[index].split()
-    if words[-1].lower() != "lna_core":
-        raise ModelError("Xcore in lna_top is not an lna_core")
-    body[index] = " ".join(words[:-1] + ["OUT1", "OUT1B", "lna_core_cut"])
-    top = [header.replace("lna_top", "lna_top_cut", 1) + " INA IN OUT1 OUT1B"] + body + [".ends lna_top_cut"]
-    return "\n".join(core + [""] + top) + "\n"
-
-
-# decks
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-
-    @classmethod
-    def from_environment(cls):
-        found = signoff_environment(("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
-                                    ModelError)
-        return cls(found["SIGNOFF_CORNER"], found["SIGNOFF_VDD"], Path(found["SIGNOFF_HEADER"]),
-                   Path(found["SIGNOFF_NETLIST"]))
-
-
-def deck_head(title, corner, root):
-    for path in (corner.header, corner.netlist):
-        if not path.is_file():
-            raise ModelError(f"{path}: missing")
-    return "\n".join([
-        f"* anthem-reuse model: {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        subcircuit_text(root),
-    ])
-
-
-def ports_lines():
-    return "\n".join([
-        f"Cac1 p1 RFIN {COUPLING}",
-        f"Cpad1 RFIN 0 {PAD}",
-        f"Cac2 p2 RFOUT {COUPLING}",
-        f"Cpad2 RFOUT 0 {PAD}",
-    ])
-
-
-def termination(node):
-    """A port termination with an ammeter at node: a source behind R, L and a blocking C, and a
-    large shunt for a DC path."""
-    return "\n".join([
-        f"Vam_{node} {node} t_{node} 0",
-        f"Rdc_{node} t_{node} 0 {TERMINATION_SHUNT:g} noisy=0",
-        f"Cblk_{node} t_{node} u_{node} {TERMINATION_BLOCK:g}",
-        f"Lsrc_{node} u_{node} w_{node} {TERMINATION_INDUCTANCE:g}",
-        f"Rsrc_{node} w_{node} s_{node} {Z0:g} noisy=0",
-        f"Vsrc_{node} s_{node} 0 dc 0 ac 0",
-    ])
+# the buffer's drive reaches a little past the stack's own swing at both ends
+BUFFER_MARGIN = (0.7, 1.15)
 
 
 def termination_impedance(frequency, resistance, inductance):
@@ -183,185 +65,13 @@ def termination_impedance(frequency, resistance, inductance):
     return impedance, emf_ratio
 
 
-def sweep():
-    return f"lin {BAND_POINTS} {BAND[0]:g} {BAND[1]:g}"
+def thevenin(chain, source):
+    """Open-circuit voltage per volt of source EMF, and impedance, at a block's output."""
+    a, c = chain[..., 0, 0], chain[..., 1, 0]
+    return 1 / (a + c * source), twoport.output_impedance(chain, source)
 
 
-def drive_lines(block, first, second):
-    """AC runs driving each port of a block in turn."""
-    lines = []
-    for state, node in enumerate((first, second)):
-        lines += [
-            f"alter vsrc_{node} ac = 1",
-            f"ac {sweep()}",
-            f"write ac_{block}_{state}.raw v({first}) v({second}) i(vam_{first}) i(vam_{second})",
-            f"alter vsrc_{node} ac = 0",
-        ]
-    return lines
-
-
-def noise_lines(block, first, second, settings):
-    lines = [f"alter vsrc_{first} ac = 1"]
-    for index, (resistance, inductance) in enumerate(settings):
-        lines += [
-            f"alter rsrc_{first} = {resistance:g}",
-            f"alter lsrc_{first} = {inductance:g}",
-            f"noise v({second}) vsrc_{first} {sweep()}",
-            "setplot previous",
-            f"write noise_{block}_{index}.raw inoise_spectrum",
-        ]
-    lines += [f"alter rsrc_{first} = {Z0:g}", f"alter lsrc_{first} = {TERMINATION_INDUCTANCE:g}",
-              f"alter vsrc_{first} ac = 0"]
-    return lines
-
-
-def blocks_deck(corner, root):
-    nodes = [node for _, first, second in BLOCKS for node in (first, second)]
-    control = ["set num_threads=1", "op"]
-    for block, first, second in BLOCKS:
-        control += drive_lines(block, first, second)
-        control += noise_lines(block, first, second, SOURCE_PULL[block])
-    return "\n".join([
-        deck_head("block two-ports and noise, the IP cut at IN and OUT1", corner, root),
-        cut_subcircuits(subcircuit_text(root)),
-        f"Vdd VDD 0 {corner.vdd:g}",
-        "Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 ina in out1 out1b lna_top_cut",
-        ports_lines(),
-        *[termination(node) for node in nodes],
-        ".control", *control, ".endc", ".end", ""])
-
-
-def whole_deck(corner, root):
-    """The whole IP between its ports, and OUT1 against a current injected into it."""
-    control = ["set num_threads=1", "op"]
-    control += drive_lines("ip", "p1", "p2")
-    control += [
-        "alter vsrc_p1 ac = 1",
-        f"noise v(p2) vsrc_p1 {sweep()}",
-        "setplot previous",
-        "write noise_ip.raw inoise_spectrum",
-    ]
-    limit, step = OFFSET_SWEEP
-    for name, stop in (("up", limit), ("down", -limit)):
-        control += [f"dc ioffset 0 {stop:g} {np.sign(stop) * step:g}",
-                    f"write offset_{name}.raw v(xdut.xcore.out1)"]
-    return "\n".join([
-        deck_head("the whole IP, small-signal, and its OUT1 against an injected current", corner, root),
-        f"Vdd VDD 0 {corner.vdd:g}",
-        "Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top",
-        ports_lines(),
-        termination("p1"),
-        termination("p2"),
-        "* a DC current into OUT1 stands in for the stack's mismatch",
-        "Ioffset 0 xdut.xcore.out1 dc 0",
-        ".control", *control, ".endc", ".end", ""])
-
-
-def staircase(name, first, last, amplitudes, scale):
-    """Sine sources in series whose amplitudes add up to each level in turn, all in phase."""
-    lines = []
-    previous = 0.0
-    nodes = [first] + [f"{name}_{k}" for k in range(1, len(amplitudes))] + [last]
-    for k, amplitude in enumerate(amplitudes):
-        lines.append(f"V{name}{k} {nodes[k]} {nodes[k + 1]} dc 0 "
-                     f"sin(0 {{{scale}*{amplitude - previous:.9g}}} {TONE:g} {k * level_time():.9g})")
-        previous = amplitude
-    return lines
-
-
-def level_time():
-    return (SETTLE_CYCLES + MEASURED_CYCLES) / TONE
-
-
-def transient_line(levels):
-    return f"tran {STEP:g} {levels * level_time() + STEP:.9g} 0 {STEP:g}"
-
-
-def compression_deck(corner, root, currents, runs):
-    """The whole IP through each staircase of levels in runs (name: dBm), at each offset current.
-
-    Each staircase is a chain of sources in series from tone_0, switched on by its own parameter.
-    """
-    chains, lines, control = list(runs), [], ["set num_threads=1"]
-    for index, name in enumerate(chains):
-        last = "0" if index == len(chains) - 1 else f"{chains[index + 1]}_0"
-        lines += staircase(name, "tone_0" if index == 0 else f"{name}_0", last,
-                           compression.emf_for_dbm(runs[name]), f"{name}_on")
-    for end, current in currents.items():
-        for name in chains:
-            control += [f"alterparam {other}_on = {int(other == name)}" for other in chains]
-            control += [
-                f"alterparam offset_current = {current:.9g}",
-                "reset",
-                transient_line(len(runs[name])),
-                f"write {name}_{end}.raw v(tone_0) v(xdut.in) v(xdut.xcore.out1) v(p2)",
-            ]
-    return "\n".join([
-        deck_head("the whole IP at rising levels of a 4 GHz tone", corner, root),
-        ".param offset_current=0 " + " ".join(f"{name}_on=0" for name in chains),
-        f"Vdd VDD 0 {corner.vdd:g}",
-        "Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 lna_top",
-        *lines,
-        f"Rsource tone_0 p1 {Z0:g}",
-        ports_lines(),
-        f"Rload p2 0 {Z0:g}",
-        "* a DC current into OUT1 stands in for the stack's mismatch",
-        "Ioffset 0 xdut.xcore.out1 dc {offset_current}",
-        ".control", *control, ".endc", ".end", ""])
-
-
-def buffer_deck(corner, root, amplitudes, source, out1_dc):
-    """The buffer alone, driven at OUT1 from the stack's own output impedance at the tone."""
-    omega = 2 * np.pi * TONE
-    if source.imag >= 0:
-        reactance = f"Ldrive drive_r out1b {max(source.imag / omega, 1e-15):.6g}"
-    else:
-        reactance = f"Cdrive drive_r out1b {-1 / (omega * source.imag):.6g}"
-    return "\n".join([
-        deck_head("the buffer alone, driven at OUT1", corner, root),
-        cut_subcircuits(subcircuit_text(root)),
-        f"Vdd VDD 0 {corner.vdd:g}",
-        "Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 0 ina in out1 out1b lna_top_cut",
-        "* the stack stays whole and quiet",
-        "Vjoin ina in 0",
-        f"R1 p1 0 {Z0:g}",
-        ports_lines(),
-        f"Rload p2 0 {Z0:g}",
-        "* the drive sits at OUT1's own DC level",
-        f"Vlevel drive_0 0 {out1_dc:.9g}",
-        *staircase("drive", "drive_s", "drive_0", amplitudes, "1"),
-        f"Rdrive drive_s drive_r {max(source.real, 1.0):.6g}",
-        reactance,
-        ".control", "set num_threads=1", transient_line(len(amplitudes)),
-        "write buffer.raw v(out1b) v(p2)", ".endc", ".end", ""])
-
-
-# runs
-
-def run_ngspice(deck, directory, name, outputs, minutes=20):
-    directory = Path(directory)
-    path = directory / f"{name}.sp"
-    path.write_text(deck)
-    for output in outputs:
-        (directory / output).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{path}: ngspice ran past {minutes} minutes") from None
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"{path}: ngspice failed (exit {result.returncode}), see {name}.log"
-                         + (f": {errors[0]}" if errors else ""))
-    missing = [output for output in outputs if not (directory / output).is_file()]
-    if missing:
-        raise ModelError(f"{path}: ngspice wrote no {', '.join(missing)}, see {name}.log")
-    return log
-
+# block runs
 
 def ac_states(directory, block, first, second):
     """Frequency, port voltages and currents into the block, for drives at each port."""
@@ -427,6 +137,21 @@ def offset_currents(directory, targets):
                              f"({voltage[0]:.4f} to {voltage[-1]:.4f} V)")
         found[end] = float(np.interp(target, voltage, current))
     return nominal, found
+
+
+def operating_point(directory):
+    """OUT1 and the supply current at the whole IP's operating point."""
+    plot = read_raw(Path(directory) / "op.raw").plot("v(xdut.xcore.out1)", "i(vdd)")
+    return float(plot.real_vector("v(xdut.xcore.out1)")[0]), float(plot.real_vector("i(vdd)")[0])
+
+
+def same_operating_point(first, second, setting):
+    """The gain settings differ at DC by the decoders' leakage alone, so the offset currents of one
+    setting hold for the other. Anything more is an error."""
+    (level, current), (other_level, other_current) = first, second
+    if abs(other_level - level) > SAME_LEVEL or abs(other_current - current) > SAME_CURRENT * abs(current):
+        raise ModelError(f"the {setting.name} gain setting moves the operating point: OUT1 at {other_level:.5f} V "
+                         f"against {level:.5f} V, supply {-other_current * 1e3:.4f} mA against {-current * 1e3:.4f} mA")
 
 
 def spec_rows(path, root, seen=()):
@@ -506,12 +231,33 @@ def analyse(directory, corner, root, config=None):
     root = Path(root)
     config = Path(config) if config else root / CONFIG
     window = offset_window(config, root)
+    figures, offset = {}, None
+    for setting in SETTINGS:
+        folder = directory / setting.name
+        folder.mkdir(exist_ok=True)
+        found, rows, offset = analyse_setting(folder, corner, root, window, setting, offset)
+        figures.update({setting.figure(*key): value for key, value in found.items()})
+        write_curves(directory / curves_file(setting), rows)
+    return figures
+
+
+def curves_file(setting):
+    return "compression.csv" if not setting.tag else f"compression_{setting.tag}.csv"
+
+
+def analyse_setting(directory, corner, root, window, setting, offset=None):
+    """Figures of one gain setting, keyed by (quantity, unit) or (quantity, unit, end), its curves,
+    and its offset currents.
+
+    offset holds the operating point and offset currents of a setting run before, which this one
+    must share at DC, or is None to find them here.
+    """
     figures = {}
 
     # block two-ports and noise
     outputs = [f"ac_{block}_{state}.raw" for block, _, _ in BLOCKS for state in (0, 1)]
     outputs += [f"noise_{block}_{k}.raw" for block, _, _ in BLOCKS for k in range(len(SOURCE_PULL[block]))]
-    run_ngspice(blocks_deck(corner, root), directory, "blocks", outputs)
+    run_ngspice(blocks_deck(corner, root, setting.lowgain), directory, "blocks", outputs)
     chains, correlations = [], []
     for block, first, second in BLOCKS:
         frequency, chain = block_chain(directory, block, first, second)
@@ -520,73 +266,84 @@ def analyse(directory, corner, root, config=None):
 
     # the whole IP
     outputs = ["ac_ip_0.raw", "ac_ip_1.raw", "noise_ip.raw", "offset_up.raw", "offset_down.raw"]
-    run_ngspice(whole_deck(corner, root), directory, "whole", outputs)
+    if offset is not None:
+        outputs = outputs[:3]
+    run_ngspice(whole_deck(corner, root, setting.lowgain, offset is None), directory, "whole", outputs + ["op.raw"])
     ip_frequency, ip_chain = block_chain(directory, "ip", "p1", "p2")
     if not same_grid(ip_frequency, frequency):
         raise ModelError("the blocks and the whole IP were swept on different grids")
     model = twoport.network(frequency, twoport.cascade(chains))
     transistors = twoport.network(frequency, ip_chain)
-    figures["s21_model_db"] = float(at_tone(frequency, model.s_db[:, 1, 0]))
-    figures["s21_transistors_db"] = float(at_tone(frequency, transistors.s_db[:, 1, 0]))
-    figures["s21_error_db"] = abs(figures["s21_model_db"] - figures["s21_transistors_db"])
+    figures["s21_model", "db"] = float(at_tone(frequency, model.s_db[:, 1, 0]))
+    figures["s21_transistors", "db"] = float(at_tone(frequency, transistors.s_db[:, 1, 0]))
+    figures["s21_error", "db"] = abs(figures["s21_model", "db"] - figures["s21_transistors", "db"])
 
     model_nf = 10 * np.log10(twoport.noise_factor(twoport.cascade_noise(chains, correlations), Z0))
     plot = read_raw(directory / "noise_ip.raw").plot("frequency", "inoise_spectrum")
     _, emf_ratio = termination_impedance(frequency, Z0, TERMINATION_INDUCTANCE)
     ip_nf = noise_figure_db(plot.real_vector("inoise_spectrum") * np.abs(emf_ratio))
-    figures["nf_model_max_db"] = float(np.max(model_nf))
-    figures["nf_transistors_max_db"] = float(np.max(ip_nf))
+    figures["nf_model_max", "db"] = float(np.max(model_nf))
+    figures["nf_transistors_max", "db"] = float(np.max(ip_nf))
 
-    # the buffer's curve, over the swing that OUT1 can reach
-    targets = {end: corner.vdd / 2 + window[end] for end in ENDS}
-    nominal, currents = offset_currents(directory, targets)
-    emf = compression.emf_for_dbm(LEVELS_DBM)
-    out1_per_volt = abs(at_tone(frequency, twoport.node_voltages(chains, Z0, Z0)[2]))
-    span = out1_per_volt * emf
-    drive = np.geomspace(0.7 * span[0], 1.15 * span[-1], len(LEVELS_DBM))
+    # the stack with its feedback, from the input network's Thevenin equivalent at the tone
+    point = operating_point(directory)
+    if offset is None:
+        targets = {end: corner.vdd / 2 + window[end] for end in ENDS}
+        offset = (point, *offset_currents(directory, targets))
+    else:
+        same_operating_point(offset[0], point, setting)
+    _, nominal, currents = offset
+    open_circuit, source = (at_tone(frequency, values) for values in thevenin(chains[0], Z0))
+    emf = compression.emf_for_dbm(setting.levels)
+    run_ngspice(stack_deck(corner, root, setting.lowgain, emf * abs(open_circuit), source, currents),
+                directory, "stack", [f"stack_{end}.raw" for end in ENDS])
+    count = len(setting.levels)
+    stack, shift = {}, {}
+    for end in ENDS:
+        # every amplitude is read off one time grid, so their ratios are exact
+        plot = read_raw(directory / f"stack_{end}.raw").plot("time", "v(tone_0)", "v(out1)")
+        amplitudes = amplitudes_of(plot, ("v(tone_0)", "v(out1)"), count)
+        stack[end] = compression.Curve(amplitudes[:, 0] / abs(open_circuit), amplitudes[:, 1])
+        shift[end] = mean_level(plot, "v(out1)", SETTLE_CYCLES / TONE, level_time()) - corner.vdd / 2
+
+    # the buffer alone, over the swing that OUT1 reaches in the stack's runs
+    swing = np.concatenate([stack[end].outputs for end in ENDS])
+    drive = np.geomspace(BUFFER_MARGIN[0] * np.min(swing), BUFFER_MARGIN[1] * np.max(swing), count)
     stage_output = at_tone(frequency, twoport.output_impedance(twoport.cascade(chains[:2]), Z0))
     buffer_input = at_tone(frequency, twoport.input_impedance(chains[2], Z0))
-    run_ngspice(buffer_deck(corner, root, drive * abs((stage_output + buffer_input) / buffer_input),
+    run_ngspice(buffer_deck(corner, root, setting.lowgain, drive * abs((stage_output + buffer_input) / buffer_input),
                             stage_output, nominal), directory, "buffer", ["buffer.raw"])
-    measured = level_amplitudes(directory / "buffer.raw", ("v(out1b)", "v(p2)"), len(drive))
+    measured = level_amplitudes(directory / "buffer.raw", ("v(out1b)", "v(p2)"), count)
     buffer_curve = compression.Curve(measured[:, 0], measured[:, 1])
 
-    # the whole IP at both ends of the offset window
-    outputs = [f"{run}_{end}.raw" for end in ENDS for run in ("levels", "reference")]
-    runs = {"levels": LEVELS_DBM, "reference": REFERENCE_DBM}
-    run_ngspice(compression_deck(corner, root, currents, runs), directory, "compression", outputs)
-    judged = LEVELS_DBM.index(JUDGED_DBM)
-    rows, points, model_change, ip_change, shift = [], {}, {}, {}, {}
+    # the whole IP's short transient at both ends of the offset window, which the model is held to
+    run_ngspice(compression_deck(corner, root, currents, {"reference": setting.reference},
+                                 setting.lowgain), directory, "compression", [f"reference_{end}.raw" for end in ENDS])
+    judged = setting.levels.index(setting.judged)
+    rows, points, model_change, ip_change = [], {}, {}, {}
     for end in ENDS:
-        # every amplitude, the EMF's too, is read off one time grid, so their ratios are exact
-        nodes = ("v(tone_0)", "v(xdut.xcore.out1)", "v(p2)")
-        levels = read_raw(directory / f"levels_{end}.raw").plot("time", *nodes)
-        amplitudes = amplitudes_of(levels, nodes, len(LEVELS_DBM))
-        model_gain = compression.transducer_gain_db(buffer_curve(amplitudes[:, 1]), amplitudes[:, 0])
-        ip_gain = compression.transducer_gain_db(amplitudes[:, 2], amplitudes[:, 0])
-        points[end] = compression.one_db_point(LEVELS_DBM, model_gain)
+        model_gain = compression.transducer_gain_db(buffer_curve(stack[end].outputs), stack[end].inputs)
+        points[end] = compression.one_db_point(setting.levels, model_gain)
         model_change[end] = float(compression.compression_db(model_gain)[judged])
-        reference = level_amplitudes(directory / f"reference_{end}.raw", ("v(tone_0)", "v(p2)"), len(REFERENCE_DBM))
-        ip_change[end] = float(np.diff(compression.transducer_gain_db(reference[:, 1], reference[:, 0]))[0])
-        shift[end] = mean_level(levels, "v(xdut.xcore.out1)", SETTLE_CYCLES / TONE, level_time()) - corner.vdd / 2
+        reference = level_amplitudes(directory / f"reference_{end}.raw", ("v(tone_0)", "v(p2)"), 2)
+        ip_gain = compression.transducer_gain_db(reference[:, 1], reference[:, 0])
+        ip_change[end] = float(np.diff(ip_gain)[0])
         offset_mv = window[end] * 1e3
-        for power, model_value, ip_value in zip(LEVELS_DBM, model_gain, ip_gain):
-            rows.append(("model", offset_mv, power, model_value))
-            rows.append(("transistors", offset_mv, power, ip_value))
-    write_curves(directory / "compression.csv", rows)
+        rows += [("model", offset_mv, power, value) for power, value in zip(setting.levels, model_gain)]
+        rows += [("transistors", offset_mv, power, value) for power, value in zip(setting.reference, ip_gain)]
 
-    top = float(LEVELS_DBM[-1])
+    top = float(setting.levels[-1])
     for end in ENDS:
-        figures[f"ip1db_{end}_dbm"] = top if points[end] is None else points[end]
-    figures["ip1db_dbm"] = min(figures[f"ip1db_{end}_dbm"] for end in ENDS)
+        figures["ip1db", "dbm", end] = top if points[end] is None else points[end]
+    figures["ip1db", "dbm"] = min(figures["ip1db", "dbm", end] for end in ENDS)
     errors = {end: model_change[end] - ip_change[end] for end in ENDS}
     largest = worst({end: abs(value) for end, value in errors.items()}, max)
-    figures["compression_error_db"] = errors[largest]
-    figures["compression_transistors_db"] = min(ip_change.values())
-    figures["compression_model_db"] = min(model_change.values())
+    figures["compression_error", "db"] = errors[largest]
+    figures["compression_transistors", "db"] = min(ip_change.values())
+    figures["compression_model", "db"] = min(model_change.values())
     for end in ENDS:
-        figures[f"out1_{end}_mv"] = shift[end] * 1e3
-    return figures
+        figures["out1", "mv", end] = shift[end] * 1e3
+    return figures, rows, offset
 
 
 def write_curves(path, rows):

@@ -3,7 +3,7 @@
 import csv
 from pathlib import Path
 
-from . import compression, model
+from . import compression, model, model_decks
 from .report import run_post
 
 SWEEP_DBM = tuple(range(-40, -1, 2))
@@ -15,15 +15,15 @@ def analyse(directory, corner, root, config=None):
     window = model.offset_window(Path(config) if config else root / model.CONFIG, root)
 
     outputs = ["ac_ip_0.raw", "ac_ip_1.raw", "noise_ip.raw", "offset_up.raw", "offset_down.raw"]
-    model.run_ngspice(model.whole_deck(corner, root), directory, "whole", outputs)
+    model_decks.run_ngspice(model_decks.whole_deck(corner, root, model.HIGH.lowgain), directory, "whole", outputs)
     targets = {end: corner.vdd / 2 + window[end] for end in model.ENDS}
     _, currents = model.offset_currents(directory, targets)
     currents = {"low": currents["low"], "nominal": 0.0, "high": currents["high"]}
     shifts = {"low": window["low"], "nominal": 0.0, "high": window["high"]}
 
     outputs = [f"sweep_{end}.raw" for end in currents]
-    model.run_ngspice(model.compression_deck(corner, root, currents, {"sweep": SWEEP_DBM}), directory,
-                      "sweep", outputs, minutes=30)
+    deck = model_decks.compression_deck(corner, root, currents, {"sweep": SWEEP_DBM}, model.HIGH.lowgain)
+    model_decks.run_ngspice(deck, directory, "sweep", outputs, minutes=30)
 
     figures, rows = {}, []
     for end in currents:
