@@ -37,8 +37,9 @@ SETTLE_CYCLES = 6
 MEASURED_CYCLES = 10
 STEP = 10e-12
 
-# OUT1 sits on about 140 ohm at ff_cold, so 150 mV takes more than 1 mA
-OFFSET_SWEEP = (2e-3, 25e-6)
+# OUT1 sits on about 140 ohm at ff_cold, so 150 mV takes more than 1 mA. OUT1 against the current
+# is so nearly straight that 100 uA steps place both ends within 0.2 uA of a 25 uA sweep.
+OFFSET_SWEEP = (2e-3, 100e-6)
 
 
 class ModelError(PostError):
