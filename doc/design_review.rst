@@ -235,9 +235,15 @@ project's benches unless a row says otherwise.
      - The compression model reads the stack's curve from the same whole-IP transient that it
        is held to, so a fault in the stack's path cannot show on model_compression.
      - major
-     - Not repaired yet. The stack's curve from a block transient comes with the low gain
-       setting, which adds its own compression row. Listed in ``signoff/pending``.
-     - Open.
+     - The stack's curve comes from a block transient of the input stage with its feedback,
+       driven at IN from the input network's Thevenin equivalent at 4 GHz and loaded by the
+       real buffer into 50 ohm, at both ends of the offset window. The whole IP keeps only a
+       short transient at -40 dBm and the judged level, which model_compression and
+       transistor_compression read. The model runs in both gain settings.
+     - Rows ip1db, model_compression and transistor_compression at every corner, and the
+       project's rows ip1db_lowgain, model_s21_lowgain and model_compression_lowgain. Planted
+       fault ``tests/faults/follower_levels.patch`` (R2 of the follower gate levels at the
+       kit's next width, so VBSF sits low), which ip1db catches at ss_hot.
    * - 18
      - The noise margin at ff_hot was 0.26 dB extracted, and 0.09 dB with the gate resistance
        of M1 and M3 alone. The other gates and every contact were not counted.

@@ -71,7 +71,7 @@ def thevenin(chain, source):
     return 1 / (a + c * source), twoport.output_impedance(chain, source)
 
 
-# block runs
+# reading the runs
 
 def ac_states(directory, block, first, second):
     """Frequency, port voltages and currents into the block, for drives at each port."""
@@ -325,7 +325,8 @@ def analyse_setting(directory, corner, root, window, setting, offset=None):
         model_gain = compression.transducer_gain_db(buffer_curve(stack[end].outputs), stack[end].inputs)
         points[end] = compression.one_db_point(setting.levels, model_gain)
         model_change[end] = float(compression.compression_db(model_gain)[judged])
-        reference = level_amplitudes(directory / f"reference_{end}.raw", ("v(tone_0)", "v(p2)"), 2)
+        reference = level_amplitudes(directory / f"reference_{end}.raw", ("v(tone_0)", "v(p2)"),
+                                     len(setting.reference))
         ip_gain = compression.transducer_gain_db(reference[:, 1], reference[:, 0])
         ip_change[end] = float(np.diff(ip_gain)[0])
         offset_mv = window[end] * 1e3

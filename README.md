@@ -44,7 +44,7 @@ Each drawn leaf also has its own configuration of kind analog, which holds its D
 | lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.17 dB | ff_hot |
 | lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
 
-Seven planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), the follower left on the core's rails (package_k), the ground tie left out (package_k), and the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on the design of commit 3a47fb4, the same circuit as the CI run's, and none missed a row (`doc/crossings.md`). `make power-sweep` was run on it too (`doc/power-sweep.md`): the transistors' input P1dB at ss_cold is -20.8 dBm at every OUT1 shift up to 150 mV, against the model's -20.3 dBm.
+Eight planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), R2 of the follower gate levels at the kit's next width, which sets VBSF low so that the stack with its feedback compresses early (ip1db, from the model's stack curve), the follower left on the core's rails (package_k), the ground tie left out (package_k), and the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k). Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on the design of commit 3a47fb4, the same circuit as the CI run's, and none missed a row (`doc/crossings.md`). `make power-sweep` was run on it too (`doc/power-sweep.md`): the transistors' input P1dB at ss_cold is -20.8 dBm at every OUT1 shift up to 150 mV, against the model's -20.3 dBm.
 
 The IP holds no logic. TRIM is a static pin, decoded by inverters in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -108,7 +108,7 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 | `spice/` | `lna_core` (the four drawn leaves, with the estimated rail resistances and the buffer's isolated-well junction) and `lna_top` (with the OTA, the bias and the Lg model), hand-written |
 | `layout/` | one Magic script for each drawn leaf, and `lib.tcl` with the drawing helpers they share |
 | `benches/` | the ngspice benches that signoff runs (whole IP, the package model and its family in `package_board.inc`, and one for each drawn leaf), the crossing, gate-resistance, ground-sweep and power-sweep scripts, and `benches/blocks/` with the block testbenches |
-| `src/anthem_reuse/` | the raw-file reader, the S-parameter and loop-gain posts, the resistance estimates (the drawn geometry in `geometry.py`, the estimates bench in `estimates.py`), and the model (two-ports and noise, compression curves, the model bench and the power sweep) |
+| `src/anthem_reuse/` | the raw-file reader, the S-parameter and loop-gain posts, the resistance estimates (the drawn geometry in `geometry.py`, the estimates bench in `estimates.py`), and the model (two-ports and noise, compression curves, the model bench in both gain settings with its decks in `model_decks.py`, and the power sweep) |
 | `scripts/` | the datasheet's plots, leaf images and results table |
 | `signoff/` | the configurations (the whole IP, and each drawn leaf), the locked limits and the pending list |
 | `doc/` | the datasheet, its plots and the leaf sheets, the design review table, the crossing, gate-resistance, ground-sweep and power-sweep records, and one note for each design failure met |

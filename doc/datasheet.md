@@ -158,7 +158,7 @@ S22 has no row in the specification. It is at its worst at ff_cold, -6.5 dB at t
 
 ![Rollett K and mu from 0.1 to 10 GHz at every corner](plots/stability.png)
 
-In the compression plots, "transistors" is the whole IP's own output in the staircase run that gives the stack's curve, and "model" is that run's OUT1 amplitude passed through the buffer's own curve.
+The compression plots come from the CI run of commit ab04dc5, when the model still read the stack's curve from a staircase run of the whole IP. In them, "transistors" is that run's own output, and "model" is its OUT1 amplitude passed through the buffer's own curve. Since then the stack's curve has its own block run, and the model's compression file gives the whole IP's two short-transient levels as the transistors' points.
 
 ![Gain against input power at tt, model and transistors](plots/compression_tt.png)
 
@@ -168,9 +168,11 @@ In the compression plots, "transistors" is the whole IP's own output in the stai
 
 The model cuts the IP into three blocks at IN and at OUT1: the input network (the port's coupling capacitor and pad, Lg and its loss), the input stage with its feedback, and the buffer into the output pad. Each block is simulated on its own at the corner, with the IP's own bias cells, and its Z-parameters come from two AC runs with a port driven in turn. The model cascades the chain matrices and refers the noise of each block to its input as a correlation matrix, which it solves from the block's noise at five source impedances. The cascade of the noise matrices is the exact form of Friis's formula, with each block's noise taken at the impedance that the block before it really presents.
 
-Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1, loaded by the buffer) comes from a transient of the whole IP with a tone stepped through eight levels from -40 to -6 dBm, and the buffer's from the buffer alone, driven at OUT1 through the stack's own output impedance. OUT1 is shifted to -150 and +150 mV, the limits of the stack_offset row, by a DC current injected into it, and the lower of the two 1 dB points is the figure. The mismatch run holds the mean less and plus 3 sigma of OUT1 inside those limits at tt (stack_offset) and at the other four corners (the project's row stack_offset_corners), 30 samples each.
+Compression comes from large-signal curves at 4 GHz, because the limits are hard clips (SF2's sink current into 50 ohm, and OUT1's headroom) that a third-order coefficient cannot see. The stack's curve (IN to OUT1) comes from a block transient of the input stage with its feedback, biased by the IP's own bias cells and loaded by the real buffer into 50 ohm. It is driven at IN from the input network's Thevenin equivalent at 4 GHz, which the model takes from the input network's two-port: the open-circuit voltage and the source impedance that a 50 ohm source presents through the pad, the coupling capacitor and Lg. The tone is stepped through eight levels from -40 to -6 dBm. The buffer's curve comes from the buffer alone, driven at OUT1 through the stack's own output impedance over the swing that OUT1 reaches in the stack's run. OUT1 is shifted to -150 and +150 mV, the limits of the stack_offset row, by a DC current injected into it, and the lower of the two 1 dB points is the figure. The mismatch run holds the mean less and plus 3 sigma of OUT1 inside those limits at tt (stack_offset) and at the other four corners (the project's row stack_offset_corners), 30 samples each.
 
 The model is held to the transistors on three rows. Its S21 at 4 GHz is within 0.001 dB of the whole IP's at every corner. Its compression at -22 dBm (the gain there less the gain at -40 dBm) is within 0.17 dB of a short transient of the whole IP with the same OUT1 shift (ss_cold), and the transistors themselves lose at most 0.77 dB there (ss_hot). Its noise figure over the band agrees with the whole IP's .noise run, which no row holds.
+
+The model runs again in the low gain setting (LOWGAIN at VDD), from block runs in that setting, and prints the same figures with `lowgain` in their names (for example `ip1db_lowgain_dbm`). Its staircase has five levels, -40, -14, -8, -4 and 0 dBm, and its compression is judged at -14 dBm against a short transient of the whole IP at -40 and -14 dBm. The project's own rows hold the low setting's input P1dB at -14 dBm or more (ip1db_lowgain), its S21 against the transistors within 1 dB (model_s21_lowgain) and its compression within 0.3 dB (model_compression_lowgain). In that setting the gain rises a little up to about -10 dBm before it falls, and where no level reaches the 1 dB point the top level (0 dBm) is printed. Both settings share one operating point, so the low setting reuses the high setting's offset currents, and the model stops with an error if OUT1 or the supply current differs between them.
 
 The full power sweep of the transistors is a make target, outside CI. `make power-sweep` records it in [power-sweep.md](power-sweep.md). At ss_cold the transistors' input P1dB is -20.8 dBm at every OUT1 shift up to 150 mV, 0.5 dB below the model's.
 
