@@ -513,9 +513,11 @@ extracted.
    * - 35
      - Nothing supports the input P1dB of -14 dBm in the low setting.
      - major
-     - Not repaired yet. The model's low-setting rows come with the block-built model, which is
-       listed in ``signoff/pending``.
-     - Open.
+     - The model runs in the low setting from block runs in that setting (the bench
+       ``model_lowgain``), MRF and all, and is held to a short transient of the whole IP at
+       -14 dBm. In ``signoff sim`` runs at every corner the input P1dB is -8.5 dBm at worst
+       (ss_hot) and the model's compression is within 0.13 dB of the transistors'.
+     - Rows ip1db_lowgain, model_s21_lowgain and model_compression_lowgain at every corner.
    * - 36
      - MRF puts about 9 fF on FB, and X about 17 fF, so OUT1 sees about 42 fF before routes.
      - minor

@@ -18,6 +18,9 @@ SOURCES = {
     "model.ip1db_dbm": "model",
     "model.s21_error_db": "model against transistors",
     "model.compression_error_db": "model against transistors",
+    "model_lowgain.ip1db_lowgain_dbm": "model",
+    "model_lowgain.s21_error_lowgain_db": "model against transistors",
+    "model_lowgain.compression_error_lowgain_db": "model against transistors",
 }
 
 

@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -364,13 +365,18 @@ def test_figure_names_of_each_setting():
 
 
 def test_every_model_row_names_a_figure_of_its_setting():
-    rows = [row for _, row in model.spec_rows(ROOT / "signoff" / "lna.toml", ROOT)
-            if row.get("figure", "").startswith("model.")]
-    made = {setting.figure(quantity, unit) for setting in model.SETTINGS
-            for quantity, unit in (("ip1db", "dbm"), ("s21_error", "db"), ("compression_error", "db"),
-                                   ("compression_transistors", "db"))}
-    assert {row["figure"].split(".", 1)[1] for row in rows} <= made
-    assert any("lowgain" in row["figure"] for row in rows)
+    """Each model bench runs one setting, named in its command, and its rows name that setting's figures."""
+    config = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+    benches = {bench["name"]: bench["command"] for bench in config["bench"]
+               if bench.get("command", "").startswith("python3 -m anthem_reuse.model ")}
+    assert set(benches) == {"model", "model_lowgain"}
+    quantities = (("ip1db", "dbm"), ("s21_error", "db"), ("compression_error", "db"), ("compression_transistors", "db"))
+    rows = model.spec_rows(ROOT / "signoff" / "lna.toml", ROOT)
+    for bench, line in benches.items():
+        setting = next(setting for setting in model.SETTINGS if line.endswith(f"--setting {setting.name}"))
+        made = {setting.figure(quantity, unit) for quantity, unit in quantities}
+        figures = {row["figure"].split(".", 1)[1] for _, row in rows if row.get("figure", "").startswith(bench + ".")}
+        assert figures and figures <= made, bench
 
 
 def test_a_moved_operating_point_fails():

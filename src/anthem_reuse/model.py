@@ -226,13 +226,13 @@ def worst(values, pick):
     return next(key for key in keys if values[key] == chosen)
 
 
-def analyse(directory, corner, root, config=None):
+def analyse(directory, corner, root, config=None, settings=SETTINGS):
     directory = Path(directory)
     root = Path(root)
     config = Path(config) if config else root / CONFIG
     window = offset_window(config, root)
     figures, offset = {}, None
-    for setting in SETTINGS:
+    for setting in settings:
         folder = directory / setting.name
         folder.mkdir(exist_ok=True)
         found, rows, offset = analyse_setting(folder, corner, root, window, setting, offset)
@@ -355,22 +355,29 @@ def write_curves(path, rows):
             writer.writerow((side, f"{offset:.3f}", f"{power:g}", f"{gain:.5f}"))
 
 
-def command(analyse_corner, prog, description, argv=None):
-    """A command bench's entry: the run folder and corner from signoff's environment."""
+def command(analyse_corner, prog, description, argv=None, settings=False):
+    """A command bench's entry: the run folder and corner from signoff's environment. With settings,
+    --setting picks the gain settings to run, which analyse_corner then takes as settings=."""
     parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--config", default=None,
                         help=f"configuration whose limits hold the row {OFFSET_ROW} (default {CONFIG})")
     parser.add_argument("--root", default=".", help="project root holding spice/ (default: the working folder)")
+    if settings:
+        parser.add_argument("--setting", choices=[setting.name for setting in SETTINGS] + ["both"], default="both",
+                            help="gain setting to model (default both)")
     arguments = parser.parse_args(argv)
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         raise ModelError("SIGNOFF_DIR is not set")
-    return analyse_corner(directory, Corner.from_environment(), Path(arguments.root), arguments.config)
+    extra = {}
+    if settings:
+        extra["settings"] = tuple(setting for setting in SETTINGS if arguments.setting in (setting.name, "both"))
+    return analyse_corner(directory, Corner.from_environment(), Path(arguments.root), arguments.config, **extra)
 
 
 def main(argv=None):
     return command(analyse, "python3 -m anthem_reuse.model", "The block model of the LNA at one corner, run by signoff.",
-                   argv)
+                   argv, settings=True)
 
 
 if __name__ == "__main__":

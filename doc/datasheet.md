@@ -173,7 +173,7 @@ Compression comes from large-signal curves at 4 GHz, because the limits are hard
 
 The model is held to the transistors on three rows. Its S21 at 4 GHz is within 0.001 dB of the whole IP's at every corner. Its compression at -22 dBm (the gain there less the gain at -40 dBm) is within 0.17 dB of a short transient of the whole IP with the same OUT1 shift (ss_cold), and the transistors themselves lose at most 0.77 dB there (ss_hot). Its noise figure over the band agrees with the whole IP's .noise run, which no row holds.
 
-The model runs again in the low gain setting (LOWGAIN at VDD), from block runs in that setting, and prints the same figures with `lowgain` in their names (for example `ip1db_lowgain_dbm`). Its staircase has five levels, -40, -14, -8, -4 and 0 dBm, and its compression is judged at -14 dBm against a short transient of the whole IP at -40 and -14 dBm. The project's own rows hold the low setting's input P1dB at -14 dBm or more (ip1db_lowgain), its S21 against the transistors within 1 dB (model_s21_lowgain) and its compression within 0.3 dB (model_compression_lowgain). In that setting the gain rises a little up to about -10 dBm before it falls, and where no level reaches the 1 dB point the top level (0 dBm) is printed. Both settings share one operating point, so the low setting reuses the high setting's offset currents, and the model stops with an error if OUT1 or the supply current differs between them.
+The model runs again in the low gain setting (LOWGAIN at VDD), from block runs in that setting, as a bench of its own (`model_lowgain`, the same command with `--setting low`), and prints the same figures with `lowgain` in their names (for example `ip1db_lowgain_dbm`). Its staircase has five levels, -40, -14, -8, -4 and 0 dBm, and its compression is judged at -14 dBm against a short transient of the whole IP at -40 and -14 dBm. The project's own rows hold the low setting's input P1dB at -14 dBm or more (ip1db_lowgain), its S21 against the transistors within 1 dB (model_s21_lowgain) and its compression within 0.3 dB (model_compression_lowgain). In that setting the gain rises a little up to about -10 dBm before it falls, and where no level reaches the 1 dB point the top level (0 dBm) is printed. Each bench finds its own offset currents. Run with `--setting both`, the command runs the two settings in turn, reuses the high setting's offset currents for the low one, and stops with an error if OUT1 or the supply current differs between them.
 
 The full power sweep of the transistors is a make target, outside CI. `make power-sweep` records it in [power-sweep.md](power-sweep.md). At ss_cold the transistors' input P1dB is -20.8 dBm at every OUT1 shift up to 150 mV, 0.5 dB below the model's.
 
