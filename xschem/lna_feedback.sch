@@ -24,7 +24,7 @@ plus the 115 ohm heads} 595 115 0 0 0.2 0.2 {}
 T {40 fF, feedback at the band top
 traded against S21 there} 800 -70 0 0 0.2 0.2 {}
 T {Cfb, 2 x 1 pF units, dominant
-corner, 4 MHz with the 20 k at GN} 900 20 0 0 0.2 0.2 {}
+corner, 4 MHz with the 20 k at GN} 920 250 0 0 0.2 0.2 {}
 N -440 -260 1560 -260 {lab=VDD}
 N -440 300 1560 300 {lab=VSS}
 N -440 0 -120 0 {lab=OUT1}
@@ -46,6 +46,7 @@ N 220 -100 340 -100 {lab=VSS}
 N 340 -100 340 300 {lab=VSS}
 N 220 120 340 120 {lab=VSS}
 N 220 0 780 0 {lab=SOURCE}
+N 780 0 900 0 {lab=SOURCE}
 N 580 0 580 20 {lab=SOURCE}
 N 580 80 580 100 {lab=FB}
 N 560 50 560 300 {lab=VSS}
@@ -75,17 +76,17 @@ C {iopin.sym} -440 300 0 1 {name=p6 lab=VSS}
 C {lab_wire.sym} 220 40 0 0 {name=l1 sig_type=std_logic lab=SOURCE}
 C {lab_wire.sym} 900 130 0 0 {name=l2 sig_type=std_logic lab=FB}
 C {lab_wire.sym} 140 -100 0 0 {name=l3 sig_type=std_logic lab=GATE}
-T {Csh, 3 pF, 11 ohm at 4 GHz
+T {Csh, 3 pF, 13 ohm at 4 GHz,
 top plate on OUT1, bottom
-plate on X, the switch side} -620 40 0 0 0.2 0.2 {}
-T {28 um low-Vt, 25 to 31 ohm on at
-the hot corners; off, about 10 fF
-on X at VDD, which OUT1 sees
-through Csh} -620 200 0 0 0.2 0.2 {}
-T {12 um, about 130 ohm on, so RF
-falls to about 100 ohm and the input
-stays matched at the low gain;
-drain on FB, about 8 fF off} 600 140 0 0 0.2 0.2 {}
+plate on X, the switch side} -440 320 0 0 0.2 0.2 {}
+T {MSH, 28 um low-Vt, 14 to 31 ohm
+on over the corners; off, about
+10 fF on X at VDD, which OUT1
+sees through Csh} -250 320 0 0 0.2 0.2 {}
+T {MRF, 12 um, about 130 ohm on, so
+RF falls to about 100 ohm and the
+input stays matched at the low gain.
+Its drain is on FB} 600 175 0 0 0.2 0.2 {}
 T {LOWGAIN decoded by two inverters,
 so that the pin sees one small gate
 and LG drives the switches} 1240 -220 0 0 0.2 0.2 {}
@@ -101,11 +102,10 @@ N -240 130 -240 150 {lab=X}
 N -240 210 -240 240 {lab=LGB}
 N -260 180 -300 180 {lab=VSS}
 N -420 180 -380 180 {lab=LG}
-N 680 0 680 20 {lab=SOURCE}
-N 680 80 680 100 {lab=FB}
-N 680 50 640 50 {lab=VSS}
-N 640 50 640 300 {lab=VSS}
-N 720 50 750 50 {lab=LG}
+N 900 0 900 20 {lab=SOURCE}
+N 900 80 900 100 {lab=FB}
+N 900 50 1010 50 {lab=VSS}
+N 830 50 860 50 {lab=LG}
 N 1340 -260 1340 30 {lab=VDD}
 N 1340 60 1370 60 {lab=VDD}
 N 1370 -260 1370 60 {lab=VDD}
@@ -129,7 +129,7 @@ N 1490 150 1490 300 {lab=VSS}
 N 1460 105 1540 105 {lab=LG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -340 80 0 0 {name=Csh model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 180 0 0 {name=MSH L=0.15 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 50 2 0 {name=MRF L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 50 2 1 {name=MRF L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 60 0 0 {name=MPI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 150 0 0 {name=MNI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 60 0 0 {name=MPI2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,13 +137,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1440 150 0 0 {name=MNI2 L=0.15 W=2 nf=1 mult=1 ad
 C {iopin.sym} 1260 105 0 1 {name=p7 lab=LOWGAIN}
 C {lab_wire.sym} -340 130 0 0 {name=l4 sig_type=std_logic lab=X}
 C {lab_wire.sym} -410 180 0 0 {name=l5 sig_type=std_logic lab=LG}
-C {lab_wire.sym} 740 50 0 0 {name=l6 sig_type=std_logic lab=LG}
+C {lab_wire.sym} 840 50 0 0 {name=l6 sig_type=std_logic lab=LG}
+C {lab_wire.sym} 1010 50 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1530 105 0 0 {name=l7 sig_type=std_logic lab=LG}
 C {lab_wire.sym} 1380 105 0 0 {name=l8 sig_type=std_logic lab=LGB}
 C {sky130_fd_pr/res_xhigh_po.sym} -240 180 0 0 {name=RX W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_wire.sym} -240 230 0 0 {name=l9 sig_type=std_logic lab=LGB}
-T {100 k from LGB holds X at VDD
-while the switch is off, so the
-switch's drain junction is reverse
-biased and X never floats. No DC
-current in either setting} -200 140 0 0 0.2 0.2 {}
+T {RX, 100 k from LGB, holds X at
+VDD while MSH is off, so its drain
+junction is reverse biased and X
+never floats. No DC current in
+either setting} -60 320 0 0 0.2 0.2 {}
