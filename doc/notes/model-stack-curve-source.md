@@ -12,4 +12,4 @@ The whole IP's staircase already loads the stack with the real buffer and drives
 
 The stack with its feedback now has its own block transient. IN is driven from the input network's Thevenin equivalent at 4 GHz, taken from the input network's two-port (open-circuit voltage and source impedance behind the pad, the coupling capacitor and Lg), and OUT1 carries the real buffer into 50 ohm. The IP's own bias cells bias it, and the same injected currents shift OUT1 to both ends of the stack_offset window. The whole IP keeps a short transient at -40 dBm and the judged level, which model_compression and transistor_compression read. The low gain setting runs the same way from its own block runs.
 
-With the planted fault `follower_levels.patch` (VBSF 0.26 V low at ss_hot), a run of the model bench at ss_hot on the schematic leaves gave an input P1dB of -24.6 dBm, and model_compression read 0.57 dB there, so the block curve and the whole IP now part when the stack's feedback clips. On the design itself they agree within 0.15 dB in both settings at every corner on the schematic leaves, and within 0.19 dB with lna_input, lna_buffer and lna_replica extracted.
+With the planted fault `follower_levels.patch` (VBSF 0.26 V low at ss_hot), a run of the model bench at ss_hot gave an input P1dB of -24.6 dBm on the schematic leaves and -22.8 dBm with the four drawn leaves extracted, and model_compression read 0.57 and 0.33 dB, so the block curve and the whole IP now part when the stack's feedback clips. On the design itself they agree within 0.15 dB in both settings at every corner on the schematic leaves, and within 0.19 dB with lna_input, lna_buffer and lna_replica extracted.
