@@ -11,7 +11,8 @@ The cold corners give the least gain and the hot ones the most, which is the opp
 ## Attempts
 
 1. RF switch from 16 to 12 um, which raised the whole low setting by 0.6 to 0.8 dB. The locked corners went from -1.53 to -0.87 dB at the least, and the crossing above was run after it.
+2. Not adopted: the shunt switch two or three times wider with 12 or 15 ohm of poly (res_generic_po's temperature coefficient) between its source and VSS, tried by editing the extracted netlists of the sparam_low runs at ff_cold_res_high and fs_hot. The spread between them fell from 6.98 dB to 5.86 dB (twice as wide, 12 ohm) and 5.59 dB (three times, 15 ohm), with S11 at -9.8 dB or better. The wider switch adds about 12 or 25 fF to X, which takes OUT1's off state past its 50 fF budget and costs lna_input's stack gain row about 0.15 to 0.3 dB at ff_hot, where 0.2 dB is left.
 
 ## Fix, not done yet
 
-Most of the shunt's resistance has to come from a poly resistor, with a switch two to three times wider, so that the switch's temperature coefficient moves a smaller part of it. The wider switch adds its off-state to OUT1, so Csh has to shrink to keep the 50 fF budget, and the stack gain row of lna_input has about 0.2 dB left to pay for it. It stays in `signoff/pending` as low_gain_crossing.
+The second attempt shows the direction: most of the shunt's resistance from poly, with a wider switch. It only fits if Csh shrinks to pay for the switch's off state on OUT1, and the stack's gain has to come from somewhere else. It stays in `signoff/pending` as low_gain_crossing.
