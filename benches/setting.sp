@@ -10,8 +10,8 @@ Xdut RFIN RFOUT VDD 0 VDD 0 0 VDD 0 LOWGAIN lna_top
 Vlowgain LOWGAIN 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} {tdown} {vdd} {tdown+1n} 0)
 
 * The tone is on only in five windows of 4.2 ns, so that the step can grow between them: before
-* the up edge, ending just before 2 us after each edge, and at the end of each setting. The windows open with the
-* tone's own zero crossings, and the pulses below tick every 10 ps inside them.
+* the up edge, ending just before 2 us after each edge, and at the end of each setting. The
+* windows open on the tone's own zero crossings, and the pulses below tick every 10 ps in them.
 .param w1={tup-50n} w2={tup+2u-10n} w3={tdown-50n} w4={tdown+2u-10n} w5={tend-50n} wl=4.2n
 .csparam w1={w1} w2={w2} w3={w3} w4={w4} w5={w5} wl={wl}
 Vgate gate 0 pwl(0 0 {w1} 0 {w1+1p} 1 {w1+wl} 1 {w1+wl+1p} 0
