@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import geometry, sparam
 from .geometry import Collect, Copy, Cuts, Parallel, Wire
-from .model import run_ngspice
+from .model_decks import run_ngspice
 from .rawfile import read_raw
 from .report import PostError, print_figures, run_post, signoff_environment
 
