@@ -9,6 +9,9 @@ from pathlib import Path
 
 from record import sim_figures, write
 
+from anthem_reuse.model import spec_rows
+
+ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("benches/crossings.toml")
 OUTPUT = Path("doc/crossings.md")
 BENCHES = ("sparam", "function", "startup", "sparam_low")
@@ -33,10 +36,19 @@ LOW_COLUMNS = (
     ("low_mu", "mu min"),
     ("low_group_delay", "GD (ps)"),
 )
-LIMITS = {"s21": (8, None), "s11": (None, -6), "nf": (None, 5), "rollett_k": (1, None), "mu": (1, None),
-          "group_delay": (None, 50), "function": (8, None), "startup": (None, 10), "startup_bias": (50, None),
-          "low_s21_min": (-2, None), "low_s21_max": (None, 5), "low_step": (8, None), "low_s11": (None, -6),
-          "low_nf": (None, 12), "low_rollett_k": (1, None), "low_mu": (1, None), "low_group_delay": (None, 50)}
+
+
+def limits():
+    """Each column's bounds, from the row of the same name in signoff/lna.toml and its includes."""
+    rows = {row["name"]: (row.get("min"), row.get("max"))
+            for _, row in spec_rows(ROOT / "signoff" / "lna.toml", ROOT)}
+    missing = [name for name, _ in COLUMNS + LOW_COLUMNS if name not in rows]
+    if missing:
+        sys.exit(f"signoff/lna.toml: no row for {', '.join(missing)}")
+    return {name: rows[name] for name, _ in COLUMNS + LOW_COLUMNS}
+
+
+LIMITS = limits()
 
 
 def corners():
