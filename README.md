@@ -8,6 +8,7 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
                                       M3 over M2 over M1 ---------------------------------- OUT1 --Cb-- SF2 -- RFOUT
   lna_bias (beta multiplier, TRIM[2:0]) -- IBN --> M2D/M1D diode -- VBN --> Rbn, replica M1r
   lna_replica M3r/M2r/M1r -- VREP --> lna_ota <-- VDD/2       lna_ota -- VBP --> M3r, Rbp
+  LOWGAIN -- two inverters -- LG: MSH shunts OUT1 through Csh, MRF lowers RF (the low gain setting)
 ```
 
 ## Results

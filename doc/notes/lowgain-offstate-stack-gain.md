@@ -10,4 +10,4 @@ The row's bar leaves about 10 fF of OUT1 capacitance at ff_hot, and the switch a
 
 ## Fix
 
-SF1's gate resistor RG moved from res_high_po (0.35 x 300 um) to res_xhigh_po (0.35 x 37 um) at the same 270 kohm. Its parasitic capacitance hangs on SF1's gate, which OUT1 sees through Cs, and a sixth of the area gave back 0.18 dB. Cs's bottom plates now face SF1's gate, which takes about 20 fF off OUT1 in the extracted leaves.
+Three changes together give 14.90 dB at ff_hot. The switch is low-Vt at 28 um, and X is held at VDD through 100 kohm from LGB while the switch is off, so its drain junction is reverse biased and no DC current flows in either setting. With X floating, the row's bench gave 14.68 or 14.83 dB depending on the sign of a 1e-18 V offset at X, because the model swaps the off switch's drain and source at zero volts, so a floating X also made the row depend on numerical noise. The IBN mirror went from 14 to 15 + code units, 5.6 % more stack current for about 0.8 mW. SF1's gate resistor RG moved from res_high_po (0.35 x 300 um) to res_xhigh_po (0.35 x 37 um) at the same 270 kohm, which gave back 0.07 dB. Cs's bottom plates now face SF1's gate, which takes about 20 fF off OUT1 in the extracted leaves, though not in this row's schematic followers.

@@ -12,4 +12,4 @@ The offset is the stack's DC gain times the replica's threshold mismatch. At -40
 
 ## Fix, not done yet
 
-A larger replica (a quarter of the stack) halves its mismatch variance for 0.9 mW, which the power limit at tt cannot give now (29.15 mW). The model's compression runs shift OUT1 by 150 mV either way, so at the slow corners they cover about 2.7 sigma of the spread and not 3. The row stays in `signoff/pending`.
+A larger replica (a quarter of the stack) halves its mismatch variance, but its current doubles from about 0.92 to 1.84 mA, or 1.65 mW more, which the power limit at tt cannot give now (29.25 mW). The model's compression runs shift OUT1 by 150 mV either way, so at the slow corners they cover about 2.7 sigma of the spread and not 3. The row stays in `signoff/pending`.
