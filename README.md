@@ -141,4 +141,4 @@ Records made outside CI are committed with their generators: `make ground-sweep`
 
 ## CI time
 
-The whole of `.ci/run` took 1123 s on 8 cores in a clean clone of commit d498629 with an empty HOME, and 71 minutes of processor time (user); the run of b4dd54d, whose figures the tables above quote and which d498629 repeats to the digit, took 930 s. The benches are one ngspice thread each. Most of the time goes to the whole IP's configuration: its 63 rows took 444 s and its eight planted faults 591 s, because two faults rerun the model at every corner. The model runs each gain setting as a bench of its own, so those faults run the high setting alone. A 2-core machine would need at least 36 minutes for the same work; no run on 2 cores was made.
+The whole of `.ci/run` took 1053 s on 8 cores in a clean clone of commit 6163429 with an empty HOME, and 70 minutes of processor time (user); the run of b4dd54d, whose figures the tables above quote and which 6163429 repeats to the digit, took 930 s. The benches are one ngspice thread each. Most of the time goes to the whole IP's configuration: its 63 rows took 412 s and its eight planted faults 556 s, because two faults rerun the model at every corner. The model runs each gain setting as a bench of its own, so those faults run the high setting alone. A 2-core machine would need at least 35 minutes for the same work; no run on 2 cores was made.
