@@ -18,6 +18,8 @@ spec.loader.exec_module(crossings)
     ("function", 8.5, 7.5), ("startup", 9.9, 10.1), ("startup_bias", 50, 49),
     ("low_s21_min", -2.0, -2.01), ("low_s21_max", 5.0, 5.01), ("low_step", 8.0, 7.99), ("low_s11", -6.0, -5.99),
     ("low_nf", 12.0, 12.01), ("low_rollett_k", 1.01, 0.99), ("low_mu", 1.01, 0.99), ("low_group_delay", 50, 51),
+    ("package_ground_k", 1.0, 0.99), ("package_ground_mu", 1.0, 0.99),
+    ("package_routes_k", 1.0, 0.99), ("package_routes_mu", 1.0, 0.99),
 ])
 def test_limits_both_ways(name, good, bad):
     assert crossings.verdict(name, good)
@@ -25,4 +27,4 @@ def test_limits_both_ways(name, good, bad):
 
 
 def test_every_column_has_a_limit():
-    assert {name for name, _ in crossings.COLUMNS + crossings.LOW_COLUMNS} == set(crossings.LIMITS)
+    assert {name for name, _ in crossings.ALL_COLUMNS} == set(crossings.LIMITS)
