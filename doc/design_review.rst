@@ -544,3 +544,9 @@ extracted.
      - The bench ``package_low`` runs the nominal package in the low setting at every corner:
        K at least 2.02 and mu at least 1.21 (ff_cold).
      - Rows low_package_k and low_package_mu.
+   * - 40
+     - Package K and mu were never run at the crossings; at ss_cold_res_low the 150 pH ground
+       and routes cases fall below 1 near 10 GHz.
+     - major
+     - Not fixed; both stand in the pending list.
+     - ``make crossings``, outside CI.

@@ -67,7 +67,7 @@ Each drawn leaf also has its own configuration of kind analog, which holds its D
 | lna_buffer | gain from OUT1 into 50 ohm at 4 GHz | at least -6.5 dB | -5.17 dB | ff_hot |
 | lna_replica | replica current against one eighth of the stack | within 2 % | below 1e-5 % | every corner |
 
-Nine planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), R2 of the follower gate levels at the kit's next width, which sets VBSF low so that the stack with its feedback compresses early (ip1db, from the model's stack curve), the follower left on the core's rails (package_k), the ground tie left out (package_k), the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k), and the RF switch driven from LGB, the wrong phase of the LOWGAIN decoder, in schematic and layout alike (low_step). Every one was caught in the CI run. Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on commit 04c0227, the circuit of the CI run (`doc/crossings.md`). `make power-sweep` was last run on the design of commit 3a47fb4, before the low gain setting, and not again (`doc/power-sweep.md`).
+Nine planted faults, each a patch that signoff applies to a copy, must each fail their row: the replica PMOS one finger short (stack_offset), the start-up kick's gate on VSS (startup_bias), OUT1's join drawn the long way round in lna_input's layout (stack_gain), the sink reference with four units instead of two (ip1db, from the model), R2 of the follower gate levels at the kit's next width, which sets VBSF low so that the stack with its feedback compresses early (ip1db, from the model's stack curve), the follower left on the core's rails (package_k), the ground tie left out (package_k), the buffer's snubber resistors drawn in res_generic_po, whose model has no heads (package_ground_k), and the RF switch driven from LGB, the wrong phase of the LOWGAIN decoder, in schematic and layout alike (low_step). Every one was caught in the CI run. Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the ranges that the locked corners leave out were run once outside CI with `make crossings` on commit 08348e4, the circuit of the CI run (`doc/crossings.md`); it runs the sparam, function, startup and sparam_low benches on the ideal ground and the package_ground and package_routes benches, and the rows that miss there stand in `signoff/pending` (low_gain_crossing, package_ground_crossing and package_routes_crossing). `make power-sweep` was last run on the design of commit 3a47fb4, before the low gain setting, and not again (`doc/power-sweep.md`).
 
 The IP holds no clocked logic. TRIM and LOWGAIN are static pins, decoded by inverters in lna_bias and lna_feedback, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -79,7 +79,7 @@ The IP holds no clocked logic. TRIM and LOWGAIN are static pins, decoded by inve
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
 | VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate and RFIN's pad ground |
 | VDDB, VSSB | supply | the output buffer's own rail pair, from the same 1.8 V rail as VDD, each with its own pin |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.3 % a code. Code 4 (100) is nominal, and every figure is taken there |
+| TRIM2, TRIM1, TRIM0 | in, static | stack current trim, about 5.3 % a code. Code 4 (100) is nominal, and every figure is taken there |
 | LOWGAIN | in, static | 1.8 V CMOS, high selects the low gain setting. It has no internal pull and must be driven |
 
 ## Integration in a package
@@ -96,6 +96,8 @@ Four package benches hold K and mu above 1 from 0.1 to 20 GHz at every corner as
 | package_ground | 1.05 | 1.13 | ss_hot, ff_cold | 10.44 (ff_hot) | 4.72 (ff_hot) |
 | package_supply | 1.11 | 1.21 | ss_hot | 10.77 (ff_hot) | 4.66 (ff_hot) |
 | package_routes | 1.13 | 1.12 | ss_hot, ff_cold | 10.03 (ff_hot) | 5.14 (ff_hot) |
+
+At the crossing of slow transistors with low resistors and capacitors (-40 C, 1.71 V), the 150 pH ground case and the routes case fall below 1 near 10 GHz (K 0.992 and 0.913, mu 0.995 and 0.947, in the run of `make crossings` on commit 08348e4), and this stands in the pending list.
 
 In the low gain setting the nominal package (`package_low`) holds K at least 1.95 and mu at least 1.21 from 0.1 to 10 GHz (ff_cold). The family's three other cases were not run in the low setting.
 

@@ -2,7 +2,7 @@
 
 anthem-reuse is the low-noise amplifier of an impulse-radio UWB ranging receiver, a hard macro on SKY130 for 3.1 to 4.9 GHz from one 1.8 V rail. Its gain stage is a current-reuse stack. An NMOS (M1, with the cascode M2) and a PMOS (M3) common-source device take the same input through their own coupling capacitors, so their transconductances add while one current flows through both, and no load resistor sits in the stack. OUT1, the node between them, has nothing but the two devices to set its DC level, so a one-eighth replica of the stack is servoed by a five-transistor OTA to VDD/2, and the same gate voltage biases M3.
 
-A source follower (SF1) feeds OUT1 back to the NMOS gate through RF in parallel with CF. This shunt feedback sets the 50 ohm input together with the series gate inductor Lg, which tunes out the input capacitance. A second follower (SF2), its body tied to its source in an isolated p-well, drives the 50 ohm output. A beta multiplier with a start-up circuit makes every current, and its 3-bit static trim pin moves them all together.
+A source follower (SF1) feeds OUT1 back to the NMOS gate through RF in parallel with CF. This shunt feedback sets the 50 ohm input together with the series gate inductor Lg, which tunes out the input capacitance. A second follower (SF2), its body tied to its source in an isolated p-well, drives the 50 ohm output. A beta multiplier with a start-up circuit makes every current, and its 3-bit static trim pin sets the stack's current (IBN, and through VBN the replica's), while the followers' sinks and the OTA's tail are not trimmed.
 
 We sign the IP off with the four leaves on the signal path (lna_input, lna_feedback, lna_buffer, lna_replica) drawn in Magic and simulated from their extracted netlists, while the OTA, the bias cell and the decoupling stay schematics. Lg is not drawn. It is a 1.6 nH model with the loss of a Q of 8 at 4 GHz inside lna_top, and the integrator provides it (an on-chip spiral, or the package) between the RFIN pad and the core.
 
@@ -25,7 +25,7 @@ RFIN --Lg (Q 8, model)-- IN --+--Cn-- GN (M1 gate, Rbn to VBN) <--Cfb-- RF||CF <
 | RFOUT | out | RF output into 50 ohm, AC-coupled off chip, 100 fF of pad |
 | VDD, VSS | supply | the core's rail pair, 1.71 to 1.89 V. VSS is also the substrate |
 | VDDB, VSSB | supply | the output buffer's own rail pair, from the same rail as VDD |
-| TRIM2, TRIM1, TRIM0 | in, static | bias current trim, about 5.3 % a code. Code 4 (100) is nominal |
+| TRIM2, TRIM1, TRIM0 | in, static | stack current trim, about 5.3 % a code. Code 4 (100) is nominal |
 | LOWGAIN | in, static | 1.8 V CMOS, high selects the low gain setting. It has no internal pull and must be driven |
 
 The IP holds no logic. TRIM is a static pin that inverters in lna_bias decode, so there is no RTL, no OpenROAD flow and no logic fault.
@@ -68,6 +68,8 @@ The board around a package varies, so four benches hold K and mu above 1 from 0.
 | Shared supply trace | 1.11 (ss_hot) | 1.21 (ss_hot) | 10.77 (ff_hot) | 4.66 (ff_hot) |
 | Routes and estimates | 1.13 (ss_hot) | 1.12 (ff_cold) | 10.03 (ff_hot) | 5.14 (ff_hot) |
 | Nominal, low gain setting, to 10 GHz | 1.95 (ff_cold) | 1.21 (ff_cold) | 0.17 (ff_cold) | 7.89 (ff_hot) |
+
+At the crossing of slow transistors with low resistors and capacitors (-40 C, 1.71 V), the 150 pH ground case and the routes case fall below 1 near 10 GHz (K 0.992 and 0.913, mu 0.995 and 0.947, in the run of `make crossings` on commit 08348e4, [crossings.md](crossings.md)), and this stands in the pending list.
 
 The least K and mu lie near 20 GHz, where both ports are nearly lossless, and near 10 GHz in the routes case. [ground-sweep.md](ground-sweep.md), last run before the low gain setting, records that 194 pH (ff_cold) to 1101 pH (ff_hot) of common ground inductance keeps K and mu above 1, and a sweep of the routes case to 40 GHz with the routes between leaves estimated, where K and mu come to 0.98 to 1.01. The noise figures on the package are records; the specification's noise row is taken on the ideal ground.
 
@@ -283,8 +285,7 @@ Each leaf is drawn by hand in xschem with its wires, and `make sheets` writes th
 
 ## What the figures leave out
 
-- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes, and the resistance that the models leave out is added only in the estimates bench and the routes case, where the noise figure at ff_hot is 4.84 dB against the 4.45 dB of the extracted leaves. The aim of 4.7 dB there is missed and stands in the open items.
+- Extraction is capacitance only. The rail resistances are estimated in lna_core from the drawn routes, and the resistance that the models leave out is added only in the estimates bench and the routes case, where the noise figure at ff_hot is 4.89 dB against the 4.49 dB of the extracted leaves. The aim of 4.7 dB there is missed and stands in the open items.
 - The OTA, the bias cell, the decoupling and the routes between leaves are not drawn. The routes and the decoupling's plates carry estimated capacitances in lna_core and lna_top.
 - Antenna and density rules are not run.
-- The crossings of the ranges that the five corners leave out were run once outside CI on this design, and none missed a row ([crossings.md](crossings.md)).
-- The second, lower gain setting for short-range ranging is not built.
+- The crossings of the ranges that the five corners leave out were run once outside CI on this design ([crossings.md](crossings.md)), with the sparam, function, startup and sparam_low benches on the ideal ground and the package_ground and package_routes benches, and no other bench. Three rows miss there and stand in the pending list: the low setting's least S21 at ff_cold_res_high (low_gain_crossing), and K and mu of the 150 pH ground case and of the routes case at ss_cold_res_low (package_ground_crossing, package_routes_crossing).
